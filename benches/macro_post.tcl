@@ -1,0 +1,158 @@
+#!/usr/bin/env tclsh
+# macro_post.tcl: figures of the macro bench from its per-cycle samples.
+#
+# Usage: tclsh benches/macro_post.tcl [CYCLES EXPECTED RUNLOG]
+#   defaults: $SIGNOFF_DIR/cycles.txt, build/rom/expected.txt, $SIGNOFF_DIR/run.log
+# cycles.txt is written by benches/macro.sp (one row a clock cycle after the search ended,
+# columns named in its first line); expected.txt by rom/gen_array.tcl (one line a word:
+# "WORD BITS", bit 3 first); run.log holds the deck's "trim_fail = N".
+#
+# Prints: bit_errors, access_ns, energy_pj, swing0_min_mv, swing0_max_mv, signal_mv.
+# bit_errors counts a wrong DOUT bit at each sample point, a DOUT that moves in a disabled
+# cycle, a missing or early sense enable (an SAE edge before WLEN), an SAE in a disabled cycle,
+# and a search that ended in trim_fail. Any input it cannot read makes it exit 1.
+
+proc fail {msg} { puts stderr "macro_post: $msg"; exit 1 }
+
+proc read_expected {path} {
+    if {[catch {open $path r} f]} { fail "cannot read expected data $path" }
+    set n 0
+    set words {}
+    while {[gets $f line] >= 0} {
+        incr n
+        set line [string trim [lindex [split $line #] 0]]
+        if {$line eq ""} continue
+        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 0]] \
+                || ![regexp {^[01]{4}$} [lindex $line 1]]} {
+            fail "$path line $n: expected 'WORD BITS', got '$line'"
+        }
+        dict set words [lindex $line 0] [lindex $line 1]
+    }
+    close $f
+    for {set w 0} {$w < 64} {incr w} {
+        if {![dict exists $words $w]} { fail "$path: word $w missing" }
+    }
+    return $words
+}
+
+proc read_cycles {path} {
+    if {[catch {open $path r} f]} { fail "cannot read cycle samples $path" }
+    set rows {}
+    set names {}
+    set n 0
+    while {[gets $f line] >= 0} {
+        incr n
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {$names eq ""} { set names $line; continue }
+        if {[llength $line] != [llength $names]} {
+            fail "$path line $n: [llength $line] fields, header has [llength $names]"
+        }
+        set row {}
+        foreach k $names v $line {
+            if {![string is double -strict $v]} { fail "$path line $n: '$v' is not a number" }
+            dict set row $k $v
+        }
+        lappend rows $row
+    }
+    close $f
+    foreach need {c_t c_a c_cen c_ref c_q0 c_q1 c_q2 c_q3 c_mv c_tq c_tsae c_twl
+                  c_sl0 c_sl1 c_sl2 c_sl3 c_rl0 c_rl1 c_rl2 c_rl3 c_vdd c_e} {
+        if {[lsearch -exact $names $need] < 0} { fail "$path: column $need missing" }
+    }
+    if {[llength $rows] == 0} { fail "$path: no cycles" }
+    return $rows
+}
+
+proc read_trim_fail {path} {
+    if {[catch {open $path r} f]} { fail "cannot read run log $path" }
+    set tf ""
+    while {[gets $f line] >= 0} {
+        if {[regexp {^\s*trim_fail\s*=\s*([01])\s*$} $line -> v]} { set tf $v }
+    }
+    close $f
+    if {$tf eq ""} { fail "$path: no 'trim_fail = N' line" }
+    return $tf
+}
+
+# The reference row: cell (b, s) stores (b + s) mod 2.
+proc ref_word {s} {
+    set bits ""
+    foreach b {3 2 1 0} { append bits [expr {($b + $s) % 2}] }
+    return $bits
+}
+
+proc analyse {rows words trim_fail} {
+    set errors [expr {$trim_fail ? 1 : 0}]
+    set access -1.0
+    set swmin 1e9
+    set swmax -1e9
+    set sigmin 1e9
+    set energy 0.0
+    set reads 0
+    set disabled 0
+    set seen {}
+    foreach r $rows {
+        set vdd [dict get $r c_vdd]
+        set vh [expr {$vdd / 2.0}]
+        if {[dict get $r c_cen] > 0.5} {
+            # disabled cycle: DOUT holds, no sense enable
+            incr disabled
+            if {[dict get $r c_mv] > $vh} { incr errors }
+            if {[dict get $r c_tsae] >= 0} { incr errors }
+            set energy [expr {$energy + [dict get $r c_e]}]
+            continue
+        }
+        incr reads
+        set energy [expr {$energy + [dict get $r c_e]}]
+        set a [expr {int([dict get $r c_a])}]
+        if {[dict get $r c_ref] > 0.5} {
+            set exp [ref_word [expr {$a & 3}]]
+        } else {
+            set exp [dict get $words $a]
+            dict set seen $a 1
+        }
+        # an SAE edge must come, and after WLEN (design review R1)
+        set tsae [dict get $r c_tsae]
+        set twl [dict get $r c_twl]
+        if {$tsae < 0 || $twl < 0 || $tsae <= $twl} { incr errors }
+        foreach b {3 2 1 0} {
+            set e [string index $exp [expr {3 - $b}]]
+            set q [expr {[dict get $r c_q$b] > 0.5 ? 1 : 0}]
+            if {$q != $e} { incr errors }
+            set sl [dict get $r c_sl$b]
+            set rl [dict get $r c_rl$b]
+            if {$e == 0} {
+                set sw [expr {($vdd - $sl) * 1000.0}]
+                if {$sw < $swmin} { set swmin $sw }
+                if {$sw > $swmax} { set swmax $sw }
+                set sig [expr {($rl - $sl) * 1000.0}]
+            } else {
+                set sig [expr {($sl - $rl) * 1000.0}]
+            }
+            if {$sig < $sigmin} { set sigmin $sig }
+        }
+        set tq [dict get $r c_tq]
+        if {$tq > $access} { set access $tq }
+    }
+    if {$reads < 64} { fail "only $reads enabled reads after the search (64 expected)" }
+    if {[dict size $seen] < 64} { fail "only [dict size $seen] distinct words read" }
+    if {$access < 0} { fail "no DOUT bit toggled in any read" }
+    if {$swmax < 0} { fail "no stored 0 was read" }
+    return [dict create bit_errors $errors access_ns [expr {$access * 1e9}] \
+        energy_pj [expr {$energy / $reads * 1e12}] swing0_min_mv $swmin \
+        swing0_max_mv $swmax signal_mv $sigmin reads $reads disabled $disabled]
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "macro_post.tcl"} {
+    set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
+    lassign $::argv cyc exp log
+    if {$cyc eq ""} { set cyc [file join $dir cycles.txt] }
+    if {$exp eq ""} { set exp build/rom/expected.txt }
+    if {$log eq ""} { set log [file join $dir run.log] }
+    set res [analyse [read_cycles $cyc] [read_expected $exp] [read_trim_fail $log]]
+    foreach k {bit_errors access_ns energy_pj swing0_min_mv swing0_max_mv signal_mv} {
+        set v [dict get $res $k]
+        if {$k eq "bit_errors"} { puts "$k = $v" } else { puts [format "%s = %.4g" $k $v] }
+    }
+}

@@ -1,0 +1,93 @@
+* sa_load: the bitline load of one sense-amplifier input for the offset bench: SL as in
+* rom_colmux with its group of four bitlines as in rom_array (17 contacted drains each, cells
+* off), and SL's precharge device (rom_pre, as in rom_precharge; the bitlines are precharged
+* through the mux). Column 0 is selected; the other three float behind their mux devices in
+* the read, as in the macro. The bench feeds the precharge device from VPRE, its own SL level,
+* in place of VDD; gates, bulks and wells stay on VDD and VSS.
+.subckt sa_load SL MUX_N0 MUX_N1 MUX_N2 MUX_N3 PRE_N VPRE VDD VSS
+* column mux of one group
+Xm0 BL0 SL MUX_N0 VDD rom_mux
+Xm1 BL1 SL MUX_N1 VDD rom_mux
+Xm2 BL2 SL MUX_N2 VDD rom_mux
+Xm3 BL3 SL MUX_N3 VDD rom_mux
+* SL's precharge device, fed from the SL level
+Xpre SL PRE_N VPRE rom_pre
+* SL wire estimate, as in rom_colmux
+Cw_SL SL VDD 1.6f  $ wire estimate: 16 um of met1 at 0.1 fF/um
+* bitline 0: 17 contacted drains, cells off, wire as in rom_array
+Xc0_0 BL0 VSS VSS rom_cell
+Xc0_1 BL0 VSS VSS rom_cell
+Xc0_2 BL0 VSS VSS rom_cell
+Xc0_3 BL0 VSS VSS rom_cell
+Xc0_4 BL0 VSS VSS rom_cell
+Xc0_5 BL0 VSS VSS rom_cell
+Xc0_6 BL0 VSS VSS rom_cell
+Xc0_7 BL0 VSS VSS rom_cell
+Xc0_8 BL0 VSS VSS rom_cell
+Xc0_9 BL0 VSS VSS rom_cell
+Xc0_10 BL0 VSS VSS rom_cell
+Xc0_11 BL0 VSS VSS rom_cell
+Xc0_12 BL0 VSS VSS rom_cell
+Xc0_13 BL0 VSS VSS rom_cell
+Xc0_14 BL0 VSS VSS rom_cell
+Xc0_15 BL0 VSS VSS rom_cell
+Xc0_16 BL0 VSS VSS rom_cell
+Cw_BL0 BL0 VSS 1.7f  $ wire estimate: 17 um of met1 at 0.1 fF/um
+* bitline 1: 17 contacted drains, cells off, wire as in rom_array
+Xc1_0 BL1 VSS VSS rom_cell
+Xc1_1 BL1 VSS VSS rom_cell
+Xc1_2 BL1 VSS VSS rom_cell
+Xc1_3 BL1 VSS VSS rom_cell
+Xc1_4 BL1 VSS VSS rom_cell
+Xc1_5 BL1 VSS VSS rom_cell
+Xc1_6 BL1 VSS VSS rom_cell
+Xc1_7 BL1 VSS VSS rom_cell
+Xc1_8 BL1 VSS VSS rom_cell
+Xc1_9 BL1 VSS VSS rom_cell
+Xc1_10 BL1 VSS VSS rom_cell
+Xc1_11 BL1 VSS VSS rom_cell
+Xc1_12 BL1 VSS VSS rom_cell
+Xc1_13 BL1 VSS VSS rom_cell
+Xc1_14 BL1 VSS VSS rom_cell
+Xc1_15 BL1 VSS VSS rom_cell
+Xc1_16 BL1 VSS VSS rom_cell
+Cw_BL1 BL1 VSS 1.7f  $ wire estimate: 17 um of met1 at 0.1 fF/um
+* bitline 2: 17 contacted drains, cells off, wire as in rom_array
+Xc2_0 BL2 VSS VSS rom_cell
+Xc2_1 BL2 VSS VSS rom_cell
+Xc2_2 BL2 VSS VSS rom_cell
+Xc2_3 BL2 VSS VSS rom_cell
+Xc2_4 BL2 VSS VSS rom_cell
+Xc2_5 BL2 VSS VSS rom_cell
+Xc2_6 BL2 VSS VSS rom_cell
+Xc2_7 BL2 VSS VSS rom_cell
+Xc2_8 BL2 VSS VSS rom_cell
+Xc2_9 BL2 VSS VSS rom_cell
+Xc2_10 BL2 VSS VSS rom_cell
+Xc2_11 BL2 VSS VSS rom_cell
+Xc2_12 BL2 VSS VSS rom_cell
+Xc2_13 BL2 VSS VSS rom_cell
+Xc2_14 BL2 VSS VSS rom_cell
+Xc2_15 BL2 VSS VSS rom_cell
+Xc2_16 BL2 VSS VSS rom_cell
+Cw_BL2 BL2 VSS 1.7f  $ wire estimate: 17 um of met1 at 0.1 fF/um
+* bitline 3: 17 contacted drains, cells off, wire as in rom_array
+Xc3_0 BL3 VSS VSS rom_cell
+Xc3_1 BL3 VSS VSS rom_cell
+Xc3_2 BL3 VSS VSS rom_cell
+Xc3_3 BL3 VSS VSS rom_cell
+Xc3_4 BL3 VSS VSS rom_cell
+Xc3_5 BL3 VSS VSS rom_cell
+Xc3_6 BL3 VSS VSS rom_cell
+Xc3_7 BL3 VSS VSS rom_cell
+Xc3_8 BL3 VSS VSS rom_cell
+Xc3_9 BL3 VSS VSS rom_cell
+Xc3_10 BL3 VSS VSS rom_cell
+Xc3_11 BL3 VSS VSS rom_cell
+Xc3_12 BL3 VSS VSS rom_cell
+Xc3_13 BL3 VSS VSS rom_cell
+Xc3_14 BL3 VSS VSS rom_cell
+Xc3_15 BL3 VSS VSS rom_cell
+Xc3_16 BL3 VSS VSS rom_cell
+Cw_BL3 BL3 VSS 1.7f  $ wire estimate: 17 um of met1 at 0.1 fF/um
+.ends sa_load

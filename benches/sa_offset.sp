@@ -1,0 +1,154 @@
+sa_offset: rom_sa input-referred offset on its real loads, SAE at 100 MHz
+* One rom_sa senses SL against RL as in the macro:
+*   SL floats on its bitline load (sa_load: SL wire, one selected rom_mux, a bitline with 17
+*     contacted drains and its rom_pre, three unselected rom_mux), with MUX_N from rom_colsel
+*     (A1 A0 = 00) and PRE_N from a kit buffer;
+*   RL floats on its dummy line (rom_refline), sampled by rom_rlpre from a rom_vref VREF.
+*   DOUT drives a kit dfxtp D pin and 5 fF.
+* Input step: SL's precharge devices are fed from VPRE, made by a second rom_vref from the
+* supply VDDS = VDD + delta/0.9, so each cycle SL is precharged to VREF + delta (~) while RL
+* is precharged to VREF; both float when PRE_N rises and SAE fires 1.5 ns later. The input
+* difference is V(SL) - V(RL) read just before SAE starts to rise (10% of VDD), so the PRE_N
+* and MUX_N kicks of the lines are part of the signal, and the SA's own kickback (after SAE)
+* is part of the offset and shows in its mean.
+* A trial is a transient of two cycles at one delta; the decision of the second cycle is read
+* 1.5 ns after SAE. A binary search over delta (alterparam, reset) finds the flip: the run keeps
+* its mismatch sample throughout. Both ends of the range are checked first; a failed measure
+* or search prints no offset_mv and stops with an error.
+* Prints: offset_mv = V(SL) - V(RL) at SAE at the flip (mV), the mean of the last trial that
+* read 0 and the last that read 1 (10 halvings of +-80 mV: to 0.16 mV).
+.include $ROOT/spice/rom_vref.spice
+.include $ROOT/spice/rom_refline.spice
+.include $ROOT/spice/rom_colsel.spice
+.include $ROOT/benches/sa_load.spice
+
+.param delta = 0
+.options reltol=1e-4
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Vdds VDDS 0 {vdd + delta/0.9}
+
+* clock: 100 MHz, high 1-6 ns and 11-16 ns, 50 ps edges, through kit buffers
+Vclk CLKS 0 PWL(0 0 1n 0 1.05n {vdd} 6n {vdd} 6.05n 0 11n 0 11.05n {vdd} 16n {vdd} 16.05n 0)
+Xbclk CLKS VSS VSS VDD VDD CLK sky130_fd_sc_hd__buf_2
+* PRE_N = CLK in an enabled cycle (buf_4: it drives 20 precharge gates in the macro)
+Xbpre CLK VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_4
+* column select, column 0 of the group selected
+Xcs VSS VSS PRE_N MUX_N0 MUX_N1 MUX_N2 MUX_N3 VDD VSS rom_colsel
+* SAE: 1.5 ns into each read, falls with the clock, through a kit buffer
+Vsae SAES 0 PWL(0 0 2.5n 0 2.55n {vdd} 6n {vdd} 6.05n 0 12.5n 0 12.55n {vdd} 16n {vdd} 16.05n 0)
+Xbsae SAES VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
+
+* RL: dummy line, sampled from VREF
+Xvref VREF VDD VSS rom_vref
+Xrlp RL PRE_N VREF VDD rom_rlpre
+Xrl RL VDD VSS rom_refline
+* SL: bitline load, precharged from VPRE = VREF + delta
+Xvrs VPRE VDDS VSS rom_vref
+Xld SL MUX_N0 MUX_N1 MUX_N2 MUX_N3 PRE_N VPRE VDD VSS sa_load
+
+* the sense amplifier and its load
+Xsa SL RL SAE DOUT VDD VSS rom_sa
+Xff CLK DOUT VSS VSS VDD VDD Q sky130_fd_sc_hd__dfxtp_1
+Cw_DOUT DOUT VSS 5f  $ wire estimate: DOUT to the flop, the specification's 5 fF
+
+.control
+set num_threads=1
+save v(sl) v(rl) v(sae) v(dout) v(vdd)
+let fails = 0
+let lo = -0.08
+let hi = 0.08
+let vlo = 0
+let vhi = 0
+let nstep = 0
+* trials: the two ends of the range, then 10 halvings
+while nstep < 12
+  if nstep = 0
+    let d = lo
+  end
+  if nstep = 1
+    let d = hi
+  end
+  if nstep > 1
+    let d = (lo + hi)/2
+  end
+  alterparam delta = $&d
+  reset
+  tran 200p 14.2n
+* values are read from the saved vectors (no meas output, one printed figure):
+* vddm: supply; ic: first point of the second SAE rise past 10% of VDD (after 11 ns)
+  let vddm = v(vdd)[0]
+  let th = 0.1*vddm
+  let n11 = mean(time le 11e-9)*length(time)
+  let nlow = mean((time gt 11e-9) & (v(sae) lt th))*length(time)
+  let ic = n11 + nlow
+* the event must exist: SAE below th just before ic, above it at ic, inside the run
+  if ic ge length(time)
+    let fails = fails + 1
+    break
+  end
+  if v(sae)[ic] lt th
+    let fails = fails + 1
+    break
+  end
+  if v(sae)[ic - 1] ge th
+    let fails = fails + 1
+    break
+  end
+* input difference just before SAE starts to rise
+  let vd = v(sl)[ic - 1] - v(rl)[ic - 1]
+* decision 1.5 ns after SAE: the point at or after tsae + 1.5 ns must exist
+  let tread = time[ic] + 1.5e-9
+  let iq = mean(time lt tread)*length(time)
+  if iq ge length(time)
+    let fails = fails + 1
+    break
+  end
+  let vq = v(dout)[iq]
+* a decision is a logic level
+  let bit = -1
+  if vq gt 0.8*vddm
+    let bit = 1
+  end
+  if vq lt 0.2*vddm
+    let bit = 0
+  end
+  if bit lt 0
+    let fails = fails + 1
+    break
+  end
+  if nstep = 0
+*   the low end must read 0
+    if bit = 1
+      let fails = fails + 1
+      break
+    end
+    let vlo = vd
+  end
+  if nstep = 1
+*   the high end must read 1
+    if bit = 0
+      let fails = fails + 1
+      break
+    end
+    let vhi = vd
+  end
+  if nstep > 1
+    if bit = 1
+      let hi = d
+      let vhi = vd
+    else
+      let lo = d
+      let vlo = vd
+    end
+  end
+  let nstep = nstep + 1
+end
+if fails = 0
+  let offset = 1000*(vlo + vhi)/2
+  echo offset_mv = $&offset
+else
+  echo sa_offset: search failed at trial $&nstep, no offset printed
+end
+.endc
+.end

@@ -1,0 +1,50 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {rom_wldrv: wordline driver, an inverter driven by the row NAND2.
+Load: 16 cell gates (nfet 0.42/0.5, ~2.2 fF each) + 1 edge dummy
++ ~5 fF wire estimate (in rom_array): ~43 fF.
+WL 10-90% rise < 150 ps at tt.} -220 -260 0 0 0.3 0.3 {}
+T {P 4.0/0.15: WL 10-90% rise ~115 ps
+on ~45 fF at tt (3.0 gave 149 ps)} 60 -80 0 0 0.2 0.2 {}
+T {N 1.5/0.15: WL 90-10% fall ~98 ps at tt:
+the read ends when WL does} 60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M1
+L=0.15
+W=4.0
+nf=1
+mult=1
+ad="'4.0*0.29'" pd="'2*(4.0+0.29)'"
+as="'4.0*0.29'" ps="'2*(4.0+0.29)'"
+nrd="'0.29/4.0'" nrs="'0.29/4.0'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M2
+L=0.15
+W=1.5
+nf=1
+mult=1
+ad="'1.5*0.29'" pd="'2*(1.5+0.29)'"
+as="'1.5*0.29'" ps="'2*(1.5+0.29)'"
+nrd="'0.29/1.5'" nrs="'0.29/1.5'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -90 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -60 0 1 {name=l2 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 -60 0 0 {name=l3 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l4 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l5 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} -20 60 0 0 {name=l6 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 20 90 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 60 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {devices/ipin.sym} -200 -130 0 0 {name=p1 lab=A}
+C {devices/opin.sym} -200 -100 0 0 {name=p2 lab=Y}
+C {devices/iopin.sym} -200 -70 0 0 {name=p3 lab=VDD}
+C {devices/iopin.sym} -200 -40 0 0 {name=p4 lab=VSS}
