@@ -28,8 +28,9 @@ array: $(BUILD)/rom/expected.txt
 $(BUILD)/rom/expected.txt: rom/gen_array.tcl $(CODE)
 	@mkdir -p $(BUILD)/rom
 	tclsh rom/gen_array.tcl $(CODE) $(BUILD)/rom/rom_array.spice $@
-	@cmp -s $(BUILD)/rom/rom_array.spice spice/rom_array.spice || \
-	  { echo "spice/rom_array.spice differs from the generator's output: run make regen-array"; exit 1; }
+	@# the committed netlist must be the generator's output (its header names its own path)
+	@diff -q <(grep -v '^\*   tclsh' $(BUILD)/rom/rom_array.spice) <(grep -v '^\*   tclsh' spice/rom_array.spice) >/dev/null || \
+	  { echo "spice/rom_array.spice differs from the generator's output: run make regen-array"; rm -f $@; exit 1; }
 
 .PHONY: regen-array
 regen-array:
@@ -41,6 +42,7 @@ test: all
 	tclsh tests/test_gen_array.tcl
 	tclsh tests/test_macro_post.tcl
 	$(MAKE) logic-test
+	$(MAKE) logic-cosim-check
 
 signoff: all
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done

@@ -4,7 +4,8 @@
 * step k(c) = swing(c+1)/swing(c) (design review R2; the guard code's step must lie in
 * [1.50, 1.64] wherever a first pass can land, codes 2-5), the skew between the data
 * wordline and the replica wordline (R8), and the residual of the detector-to-SAE
-* cancellation: data window (WL 50% to SAE) less replica window (RWL 50% to RBL at VDD/2).
+* cancellation: data window (WL 50% to SAE) less replica window (RWL 50% to RBL at VDD/2), and
+* how long after the data wordline falls through VDD/2 the sense enable rises (worst code).
 .param tclk=10n
 .csparam c_vdd_p={vdd}
 .option method=gear klu
@@ -60,6 +61,7 @@ let vh = c_vdd_p/2
 * the group line that is on at each code (table in spice/rom_trimdec.spice)
 let grp = vector(8)
 let sw = vector(8)
+let wlmin = 1e6
 let n = 12
 while n lt 20
   let c = n - 12
@@ -67,6 +69,11 @@ while n lt 20
   let t1 = t0 + 10n
   meas tran tsae when v(xrom.SAE)=$&vh rise=1 from=$&t0 to=$&t1
   meas tran twl when v(xrom.WLREF)=$&vh rise=1 from=$&t0 to=$&t1
+  meas tran twlf when v(xrom.WLREF)=$&vh fall=1 from=$&twl to=$&t1
+  let wloff = 1e12*(tsae - twlf)
+  if wloff lt wlmin
+    let wlmin = wloff
+  end
   meas tran trbl when v(xrom.RBL)=$&vh fall=1 from=$&t0 to=$&t1
   if c lt 3
     meas tran trwl when v(xrom.xtim.RWLA)=$&vh rise=1 from=$&t0 to=$&t1
@@ -118,6 +125,7 @@ while c lt 7
   let c = c + 1
 end
 echo k_landing_min = $&kmin
+echo sae_after_wl_off_ps = $&wlmin
 echo k_landing_max = $&kmax
 .endc
 .end

@@ -7,10 +7,10 @@
 * from real edges behind a source impedance; each bridge has 20 ps delays.
 * The figures are computed by benches/macro_post.tcl from the per-cycle samples that the
 * .control block writes to cycles.txt.
-.param tclk=10n tramp=60n tstop=1.95u
+.param tclk=10n tramp=60n tstop=2.5u
 .csparam c_vdd_p={vdd}
 .csparam c_tclk={tclk}
-.csparam c_tstop={tstop}
+.csparam c_tstop_p={tstop}
 .option method=gear klu
 
 VDDM vddm_s 0 PWL(0 0 {tramp} {vdd})
@@ -89,7 +89,15 @@ save v(CLKM) v(CEN_NM) v(AM0) v(AM1) v(AM2) v(AM3) v(AM4) v(AM5) v(REFM)
 + v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(xrom.SAE) v(xrom.xtim.WLEN)
 + v(xrom.SL0) v(xrom.SL1) v(xrom.SL2) v(xrom.SL3) v(xrom.RL0) v(xrom.RL1) v(xrom.RL2) v(xrom.RL3)
 + v(VDDM) i(VDDM) v(ready_a) v(tfail_a) v(tc0_a) v(tc1_a) v(tc2_a) v(done_a)
-tran 5p 1.95u 0 50p
+* run until the driver's train is done, then two more cycles (the last read's DOUT is sampled
+* before the next rising edge); tstop only bounds a search that never ends
+stop when v(done_a) gt 0.8
+tran 5p $&c_tstop_p 0 50p
+let tl = length(time)
+let tstp = time[tl-1] + 20n
+delete all
+stop when time gt $&tstp
+resume
 let vh = c_vdd_p/2
 let tper = c_tclk
 * a clock edge at the macro pin once the supply is up; the source is periodic, so every edge
@@ -103,7 +111,8 @@ if rdymax lt vh
 end
 meas tran trdy when v(ready_a)=$&vh rise=1
 * trim result, read at the end of the run
-let tend = c_tstop - 1n
+let tl = length(time)
+let tend = time[tl-1] - 1n
 meas tran tc0v find v(tc0_a) at=$&tend
 meas tran tc1v find v(tc1_a) at=$&tend
 meas tran tc2v find v(tc2_a) at=$&tend
@@ -114,30 +123,31 @@ let nlast = floor((tend - tck0)/tper) - 1
 let ncyc = nlast - n0 + 1
 * per-cycle samples go to a plot of their own, written out at the end
 set tplot = $curplot
+set nc = "$&ncyc"
 setplot new
 set cplot = $curplot
-let c_t = vector(ncyc)
-let c_a = vector(ncyc)
-let c_cen = vector(ncyc)
-let c_ref = vector(ncyc)
-let c_q0 = vector(ncyc)
-let c_q1 = vector(ncyc)
-let c_q2 = vector(ncyc)
-let c_q3 = vector(ncyc)
-let c_mv = vector(ncyc)
-let c_tq = vector(ncyc)
-let c_tsae = vector(ncyc)
-let c_twl = vector(ncyc)
-let c_sl0 = vector(ncyc)
-let c_sl1 = vector(ncyc)
-let c_sl2 = vector(ncyc)
-let c_sl3 = vector(ncyc)
-let c_rl0 = vector(ncyc)
-let c_rl1 = vector(ncyc)
-let c_rl2 = vector(ncyc)
-let c_rl3 = vector(ncyc)
-let c_vdd = vector(ncyc)
-let c_e = vector(ncyc)
+let c_t = vector($nc)
+let c_a = vector($nc)
+let c_cen = vector($nc)
+let c_ref = vector($nc)
+let c_q0 = vector($nc)
+let c_q1 = vector($nc)
+let c_q2 = vector($nc)
+let c_q3 = vector($nc)
+let c_mv = vector($nc)
+let c_tq = vector($nc)
+let c_tsae = vector($nc)
+let c_twl = vector($nc)
+let c_sl0 = vector($nc)
+let c_sl1 = vector($nc)
+let c_sl2 = vector($nc)
+let c_sl3 = vector($nc)
+let c_rl0 = vector($nc)
+let c_rl1 = vector($nc)
+let c_rl2 = vector($nc)
+let c_rl3 = vector($nc)
+let c_vdd = vector($nc)
+let c_e = vector($nc)
 setplot $tplot
 let k = 0
 while k lt ncyc

@@ -1,22 +1,27 @@
 sa_offset: rom_sa input-referred offset on its real loads, SAE at 100 MHz
 * One rom_sa senses SL against RL as in the macro:
-*   SL floats on its bitline load (sa_load: SL wire, one selected rom_mux, a bitline with 17
-*     contacted drains and its rom_pre, three unselected rom_mux), with MUX_N from rom_colsel
-*     (A1 A0 = 00) and PRE_N from a kit buffer;
+*   SL floats on its load (benches/sa_load.spice: SL wire, SL's rom_pre, the group's four
+*     rom_mux and four bitlines of 17 contacted drains, column 0 selected, the other three
+*     floating behind their mux devices), with MUX_N from rom_colsel (A1 A0 = 00) and PRE_N
+*     from a kit buffer;
 *   RL floats on its dummy line (rom_refline), sampled by rom_rlpre from a rom_vref VREF.
-*   DOUT drives a kit dfxtp D pin and 5 fF.
-* Input step: SL's precharge devices are fed from VPRE, made by a second rom_vref from the
-* supply VDDS = VDD + delta/0.9, so each cycle SL is precharged to VREF + delta (~) while RL
+*   DOUT drives a kit dfxtp D pin and 5 fF. Clock, PRE_N and SAE come through kit buffers.
+* Input step: SL's precharge device is fed from VPRE, made by a second rom_vref from the
+* supply VDDS = VDD + delta/0.9, so each cycle SL is precharged to about VREF + delta while RL
 * is precharged to VREF; both float when PRE_N rises and SAE fires 1.5 ns later. The input
-* difference is V(SL) - V(RL) read just before SAE starts to rise (10% of VDD), so the PRE_N
-* and MUX_N kicks of the lines are part of the signal, and the SA's own kickback (after SAE)
-* is part of the offset and shows in its mean.
+* difference is V(SL) - V(RL) read just before SAE starts to rise (10% of VDD): the PRE_N and
+* MUX_N kicks of the lines are part of the signal, and the SA's own kickback (after SAE) is
+* part of the offset and shows in its mean.
 * A trial is a transient of two cycles at one delta; the decision of the second cycle is read
-* 1.5 ns after SAE. A binary search over delta (alterparam, reset) finds the flip: the run keeps
-* its mismatch sample throughout. Both ends of the range are checked first; a failed measure
-* or search prints no offset_mv and stops with an error.
+* 3.2 ns after SAE, just before SAE falls. A binary search over delta (alterparam, reset) finds
+* the flip; the run keeps its mismatch sample throughout. Both ends of the range (+-60 mV) must
+* read 0 and 1. A DOUT that is not a logic level 3.2 ns after SAE (~20 regeneration time
+* constants at ss_cold) is a latch still metastable: that input is the flip itself, and is
+* taken only if it lies inside the bracket of the trials that read 0 and 1. A missing event
+* or any other failure prints no offset_mv.
 * Prints: offset_mv = V(SL) - V(RL) at SAE at the flip (mV), the mean of the last trial that
-* read 0 and the last that read 1 (10 halvings of +-80 mV: to 0.16 mV).
+* read 0 and the last that read 1 (9 halvings: to 0.23 mV; the integration step moves single
+* results by up to ~0.6 mV against a 5 ps step).
 .include $ROOT/spice/rom_vref.spice
 .include $ROOT/spice/rom_refline.spice
 .include $ROOT/spice/rom_colsel.spice
@@ -56,13 +61,13 @@ Cw_DOUT DOUT VSS 5f  $ wire estimate: DOUT to the flop, the specification's 5 fF
 set num_threads=1
 save v(sl) v(rl) v(sae) v(dout) v(vdd)
 let fails = 0
-let lo = -0.08
-let hi = 0.08
+let lo = -0.06
+let hi = 0.06
 let vlo = 0
 let vhi = 0
 let nstep = 0
-* trials: the two ends of the range, then 10 halvings
-while nstep < 12
+* trials: the two ends of the range, then 9 halvings
+while nstep < 11
   if nstep = 0
     let d = lo
   end
@@ -74,7 +79,7 @@ while nstep < 12
   end
   alterparam delta = $&d
   reset
-  tran 200p 14.2n
+  tran 200p 15.9n
 * values are read from the saved vectors (no meas output, one printed figure):
 * vddm: supply; ic: first point of the second SAE rise past 10% of VDD (after 11 ns)
   let vddm = v(vdd)[0]
@@ -97,15 +102,17 @@ while nstep < 12
   end
 * input difference just before SAE starts to rise
   let vd = v(sl)[ic - 1] - v(rl)[ic - 1]
-* decision 1.5 ns after SAE: the point at or after tsae + 1.5 ns must exist
-  let tread = time[ic] + 1.5e-9
+* decision 3.2 ns after SAE, just before SAE falls: the point at or after it must exist
+  let tread = time[ic] + 3.2e-9
   let iq = mean(time lt tread)*length(time)
   if iq ge length(time)
     let fails = fails + 1
     break
   end
   let vq = v(dout)[iq]
-* a decision is a logic level
+* a decision is a logic level; a level between is a latch still metastable 3.2 ns after
+* SAE (~20 regeneration time constants at ss_cold): this input is the flip itself, which is
+* taken only inside the bracket of two trials that read 0 and 1
   let bit = -1
   if vq gt 0.8*vddm
     let bit = 1
@@ -114,7 +121,20 @@ while nstep < 12
     let bit = 0
   end
   if bit lt 0
-    let fails = fails + 1
+    if nstep < 2
+      let fails = fails + 1
+      break
+    end
+    if vd le vlo
+      let fails = fails + 1
+      break
+    end
+    if vd ge vhi
+      let fails = fails + 1
+      break
+    end
+    let vlo = vd
+    let vhi = vd
     break
   end
   if nstep = 0

@@ -2,7 +2,7 @@
 * SL: one rom_pre (PMOS 0.84/0.15 from VDD) on each SL. The column mux is all-on in precharge
 *   (rom_colsel holds every MUX_N low), so each SL precharges and equalizes its four bitlines
 *   through their mux devices. Measured at ss_cold with all four bitlines 600 mV down and
-*   40 fF on one of them: every bitline is back within 0.8 mV of VDD 4 ns after PRE_N falls
+*   40 fF on one of them: every bitline is back within 1.2 mV of VDD 4 ns after PRE_N falls
 *   (2 mV required).
 * BL: no device of its own, for the match of SL against RL: with the precharge device on SL,
 *   SL plus its selected bitline and RL plus its dummy line (rom_refline, rom_rlpre) are exact

@@ -14,10 +14,11 @@
 *   bitline wire estimate, 17 um               Cw_RLB, 17 um (rom_array's estimate)
 * The three off mux junctions and the precharge junction of the plan sit in rom_rlpre (they
 * need PRE_N to switch like SL's); the bitlines have no precharge junction (rom_precharge).
-* Match, C(RL)/C(SL), from a 5 fC charge step on both lines in the read state, each line with
-* its SA input and loads as in benches/sa_offset.sp (lines from 0.9 VDD, ~250 mV step):
-*   tt 20.04/20.00 fF (0.998), ss_cold 20.59/20.57 (0.999), ff_hot 19.94/19.79 (0.993),
-*   sf 19.50/19.49 (0.999), fs 20.87/20.77 (0.995): within 1% at every corner (5% required).
+* Match, C(RL)/C(SL), from a 5 fC charge step on both lines in the read state (SAE low), each
+* line with its rom_sa input and its loads as in benches/sa_offset.sp, from 0.9 VDD (a one-off
+* run; ~200 mV step):
+*   tt 23.64/23.60 fF (0.998), ss_cold 24.23/24.21 (0.999), ff_hot 23.62/23.47 (0.994),
+*   sf 23.18/23.16 (0.999), fs 24.66/24.55 (0.995): within 1% at every corner (5% required).
 .subckt rom_refline RL VDD VSS
 * the selected mux device's twin, always on
 Xmon RLB RL VSS VDD rom_mux

@@ -17,8 +17,30 @@ xpre START PRE_N VDD VSS rom_predrv
 xrpc RBL PRE_N VDD rom_pre
 xdet RBL PRE_N DONE DONE_N VDD VSS rom_det
 xwlen DONE_N START WLEN VDD VSS rom_and2
-xsae DONE START SAE VDD VSS rom_and2
-xcopy WLEN WLEN_D VDD VSS rom_tcopy
+* SAE waits for DONE through a copy of part of the wordline-off path (the PB predecode stage
+* and the row gate with a wordline driver). It still fires before the data wordline is fully
+* off (the ladder bench prints SAE less the wordline's fall, sae_after_wl_off_ps, negative in
+* this cut), so the bitlines are still moving while the sense amplifiers resolve; a full copy
+* of the wordline-off path freezes the swing but, with this array's fast bitlines, makes the
+* swing too large for the ladder to matter (doc/notes/replica_window.md).
+xdl1 DONE VDD DL1 VDD VSS rom_nand2
+xdl2 DL1 DL2 VDD VSS rom_inv
+xdl3 DL2 VDD VDD DL3 VDD VSS rom_nand3
+xdl4 DL3 DL4 VDD VSS rom_inv
+xdl5 DL4 VDD DL5 VDD VSS rom_nand2
+xdl6 DL5 DONE_L VDD VSS rom_wldrv
+xsae DONE_L START SAE VDD VSS rom_and2
+* Data wordline enable WLEN_D = WLEN . (WLEN delayed). The delayed branch copies what the
+* read path adds between the replica's trip and the end of the data wordline that is not in
+* the data wordline's own start: the PB predecode stage and the row gate with its driver
+* (they turn the wordline off after DONE), then rom_tcopy (detector NAND, AND gate). The AND
+* with WLEN itself ends the data wordline two gates after WLEN falls.
+xwd1 WLEN VDD VDD WD1 VDD VSS rom_nand3
+xwd2 WD1 WD2 VDD VSS rom_inv
+xwd3 WD2 VDD WD3 VDD VSS rom_nand2
+xwd4 WD3 WD4 VDD VSS rom_wldrv
+xcopy WD4 WD VDD VSS rom_tcopy
+xwld WLEN WD WLEN_D VDD VSS rom_and2
 * replica wordline path, matched in depth to WLEN_D -> PB -> row gate -> WL
 xr1 WLEN VDD VDD RN1 VDD VSS rom_nand3
 xr2 RN1 RWLEN VDD VSS rom_inv

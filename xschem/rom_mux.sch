@@ -7,8 +7,10 @@ E {}
 T {rom_mux: column mux pass device. PMOS between BL and SL, on while SEL_N is low;
 all four of a group are on in precharge (SL and its bitlines equalize).} -200 -200 0 0 0.3 0.3 {}
 T {PMOS: passes levels near VDD with full gate drive (Vgs = -VDD).
-W 1.0: ~2.5 kOhm at tt; SL (~10 fF on its side) lags BL by < 10 mV at the
-stored-0 slope, and only ~1 fF of junction per device on SL (4 share it).
+W 1.0: carries the bitline precharge from SL's rom_pre (within 1.2 mV in 4 ns at
+ss_cold, see rom_pre). W 2.0 was tried: it doubles the turn-off kick of the three
+unselected devices on SL (SL - RL before SAE 56 mV against 14 mV at tt) and gave a
+larger SA offset spread on the real loads (sigma 5.6 against 4.9 mV at tt, 30 samples).
 L 0.15: shortest, least channel charge kicked into SL when SEL_N rises.} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15

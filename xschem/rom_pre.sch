@@ -4,10 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {rom_pre: bitline precharge. PMOS from VDD to BL, on while PRE_N is low.} -200 -200 0 0 0.3 0.3 {}
-T {W 0.84: a full-read bitline (600 mV on 40 fF) is back within 2 mV in 4 ns at
-ss_cold (1.62 V, -40 C); 0.42 needs ~3.8 ns there, so 2x for margin.
-L 0.15: shortest, least gate charge kicked into BL when PRE_N rises.} 60 -60 0 0 0.2 0.2 {}
+T {rom_pre: line precharge. PMOS from VDD to its line, on while PRE_N is low.
+rom_precharge puts one on each SL: the column mux is all-on in precharge, so it
+restores SL and its four bitlines (no device on the bitlines: SL+BL and RL+dummy
+line stay exact twins for the sense amplifier).} -200 -220 0 0 0.3 0.3 {}
+T {W 0.84: at ss_cold (1.62 V, -40 C), all four bitlines 600 mV down and one of
+them at 40 fF, every bitline is back within 1.2 mV of VDD 4 ns after PRE_N falls
+(2 mV required), through the 1.0 um mux devices.
+L 0.15: shortest, least gate charge kicked into SL when PRE_N rises.} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15
 W=0.84

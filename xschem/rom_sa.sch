@@ -7,26 +7,29 @@ E {}
 T {rom_sa: StrongARM latch sense amplifier with an output SR latch.
 SAE low (precharge, disabled cycle): M7-M10 hold OUTN, OUTP, DP, DN at VDD; the tail is off; DOUT holds.
 SAE high: the NMOS pair compares SL with RL; the cross-coupled pair M3-M6 regenerates; the winner's
-output falls (OUTN when SL > RL). Identical inverters M11-M14 buffer OUTN/OUTP, so both latch nodes
-see the same load whatever DOUT held (no history in the decision); the NOR latch M15-M22 sets
-DOUT = 1 on SN (SL > RL), resets it on RN, and holds it while SAE is low.
+output falls (OUTN when SL > RL). Equal inverters M11-M14 buffer OUTN/OUTP, so both latch nodes see
+the same load whatever DOUT holds (no history in the decision); the NOR latch M15-M22 sets DOUT = 1
+on SN (SL > RL), resets it on RN, and holds it while SAE is low.
 Inputs sit near VDD (SL at VDD or 100-400 mV below, RL at 0.9 VDD): an NMOS pair, gates near VDD.
-The pair's kickback (~0.6 V common mode on ~19 fF lines) is cancelled by RL's dummy line, built as a
-twin of SL + its bitline (rom_refline, rom_rlpre); what is left shows in the offset bench's mean.} -400 -1000 0 0 0.25 0.25 {}
-T {M1, M2 input pair W 8 L 0.4 (3.2 um2 each): Vt sigma 3.36 mV um/sqrt(WL) a device,
-2.65 mV for the pair; input-referred sigma ~3 mV with the latch (sa_offset, target <= 4 mV).
-L 0.4 rather than 0.5: more gm for the same area, resolve within 0.25 ns at tt.} -420 330 0 0 0.2 0.2 {}
-T {M0 tail W 4 L 0.15: fast pull of DP/DN once SAE rises; wider gives no more speed.} 60 400 0 0 0.2 0.2 {}
-T {M3, M4 W 4 L 0.2 (0.8 um2): the NMOS cross pair is the second offset source
-(1 x 0.15 gave 10 mV sigma); 0.8 um2 keeps its share below 1.5 mV, L 0.2 keeps it fast.} 260 70 0 0 0.2 0.2 {}
+Its kickback (~0.6 V common mode on the ~24 fF lines) is made common-mode by RL's dummy line, a twin
+of SL + its bitline (rom_refline, rom_rlpre); the rest shows in the offset bench's mean.
+benches/sa_offset.sp, 30 samples at each of the five corners: mean -1.05..-0.12 mV, sigma 3.08..3.33 mV.} -400 -1050 0 0 0.25 0.25 {}
+T {M1, M2 input pair W 12 L 0.4 (4.8 um2 each): Vt sigma 3.36 mV um/sqrt(WL) a device,
+2.2 mV for the pair; with the cross pair and the line devices 3.1-3.3 mV (target <= 4).
+L 0.4, not 0.5: more gm for the area, so the resolve time stays at 0.25 ns at tt.} -420 330 0 0 0.2 0.2 {}
+T {M0 tail W 12 L 0.15: pulls DP/DN down fast once SAE rises (4 um: +25 ps at tt).} 60 400 0 0 0.2 0.2 {}
+T {M3, M4 W 5 L 0.25 (1.25 um2): the NMOS cross pair is the second offset source
+(1 x 0.15 gave 10 mV sigma); L 0.25, not 0.3, for speed.} 260 70 0 0 0.2 0.2 {}
 T {M5, M6 W 2 L 0.15: PMOS cross pair; its mismatch is second order (L 0.3 changed
 nothing), so shortest for regeneration speed.} 260 -110 0 0 0.2 0.2 {}
 T {M7-M10 W 0.42: reset within the 5 ns precharge; smallest load on the latch nodes.} -700 -130 0 0 0.2 0.2 {}
-T {M11-M14 inverters P 1.26 / N 0.42: threshold ~0.5 VDD, below the loser's common-mode
-dip (~0.6 VDD), so SN and RN never rise together; equal loads on OUTN and OUTP.} 760 -150 0 0 0.2 0.2 {}
+T {M11-M14 inverters P 1.26 / N 0.42: threshold ~0.5 VDD, below the loser's dip (~0.6 VDD
+with 50 mV in), equal loads on OUTN and OUTP. Within ~1 mV of the flip at ss_cold both
+outputs rest near 0.44 VDD (regeneration tau ~0.15 ns) and SN, RN may rise together
+for a while: DOUT can move before it settles; not reachable with read signal.} 760 -150 0 0 0.2 0.2 {}
 T {M15-M18 NOR driving DOUT (a kit dfxtp D pin + 5 fF): P stack 3.0 / N 0.84.
 M19-M22 NOR driving QB only: P 1.26, N 0.84 (set) and 0.42 (feedback).
-Resolve, SAE 50% to DOUT 50% with 50 mV in: 0.25 ns tt, 0.35 ns ss_cold.} 1260 -300 0 0 0.2 0.2 {}
+SAE 50% to DOUT 50%, +-50 mV in: 0.25/0.24 ns tt, 0.37/0.34 ns ss_cold, 0.19/0.20 ff_hot.} 1260 -300 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=SL}
 C {devices/ipin.sym} -400 -570 0 0 {name=p2 lab=RL}
 C {devices/ipin.sym} -400 -540 0 0 {name=p3 lab=SAE}
@@ -35,12 +38,12 @@ C {devices/iopin.sym} -400 -480 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 -450 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M0
 L=0.15
-W=4
+W=12
 nf=1
 mult=1
-ad="'4*0.29'" pd="'2*(4+0.29)'"
-as="'4*0.29'" ps="'2*(4+0.29)'"
-nrd="'0.29/4'" nrs="'0.29/4'"
+ad="'12*0.29'" pd="'2*(12+0.29)'"
+as="'12*0.29'" ps="'2*(12+0.29)'"
+nrd="'0.29/12'" nrs="'0.29/12'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -51,12 +54,12 @@ C {devices/lab_pin.sym} 20 430 0 1 {name=lM0s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 1 {name=lM0b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -200 250 0 0 {name=M1
 L=0.4
-W=8
+W=12
 nf=1
 mult=1
-ad="'8*0.29'" pd="'2*(8+0.29)'"
-as="'8*0.29'" ps="'2*(8+0.29)'"
-nrd="'0.29/8'" nrs="'0.29/8'"
+ad="'12*0.29'" pd="'2*(12+0.29)'"
+as="'12*0.29'" ps="'2*(12+0.29)'"
+nrd="'0.29/12'" nrs="'0.29/12'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -67,12 +70,12 @@ C {devices/lab_pin.sym} -180 280 0 1 {name=lM1s sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -180 250 0 1 {name=lM1b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=M2
 L=0.4
-W=8
+W=12
 nf=1
 mult=1
-ad="'8*0.29'" pd="'2*(8+0.29)'"
-as="'8*0.29'" ps="'2*(8+0.29)'"
-nrd="'0.29/8'" nrs="'0.29/8'"
+ad="'12*0.29'" pd="'2*(12+0.29)'"
+as="'12*0.29'" ps="'2*(12+0.29)'"
+nrd="'0.29/12'" nrs="'0.29/12'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -82,13 +85,13 @@ C {devices/lab_pin.sym} 180 250 0 0 {name=lM2g sig_type=std_logic lab=RL}
 C {devices/lab_pin.sym} 220 280 0 1 {name=lM2s sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 220 250 0 1 {name=lM2b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=M3
-L=0.2
-W=4
+L=0.25
+W=5
 nf=1
 mult=1
-ad="'4*0.29'" pd="'2*(4+0.29)'"
-as="'4*0.29'" ps="'2*(4+0.29)'"
-nrd="'0.29/4'" nrs="'0.29/4'"
+ad="'5*0.29'" pd="'2*(5+0.29)'"
+as="'5*0.29'" ps="'2*(5+0.29)'"
+nrd="'0.29/5'" nrs="'0.29/5'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -98,13 +101,13 @@ C {devices/lab_pin.sym} -220 100 0 0 {name=lM3g sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} -180 130 0 1 {name=lM3s sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} -180 100 0 1 {name=lM3b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M4
-L=0.2
-W=4
+L=0.25
+W=5
 nf=1
 mult=1
-ad="'4*0.29'" pd="'2*(4+0.29)'"
-as="'4*0.29'" ps="'2*(4+0.29)'"
-nrd="'0.29/4'" nrs="'0.29/4'"
+ad="'5*0.29'" pd="'2*(5+0.29)'"
+as="'5*0.29'" ps="'2*(5+0.29)'"
+nrd="'0.29/5'" nrs="'0.29/5'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X

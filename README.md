@@ -1,0 +1,70 @@
+# wander-rom
+
+wander-rom is a 256-bit mask-programmed NOR ROM macro for SKY130 (sky130A: nfet_01v8,
+pfet_01v8, res_high_po, cap_mim_m3_1, sky130_fd_sc_hd flops and latches): 64 words of 4 bits,
+one read a clock at 100 MHz, 1.62 to 1.98 V, -40 to 125 C. It holds boot constants and microcode
+patches beside a control processor.
+
+Its read does not end after a fixed inverter delay. A replica bitline, discharged by a
+trim-selected set of always-on cells built like the data cells, trips a detector that ends the
+wordline and fires the sense amplifiers, so the bitline swing the sense amplifiers see tracks
+the cells and the lines over process, supply and temperature. A start-up search (`rom_trim`)
+picks the replica code: it steps the code up from the shortest pulse until the checkerboard
+reference row reads right twice, then adds one code of guard. A tester can force the code.
+
+## Block diagram
+
+```
+ clk rst_n addr[5:0] cen_n trim_force trim_in[2:0]        ready trim_code[2:0] trim_fail
+  |    |      |        |       |          |                  ^        ^           ^
+ +v----v------v--------v-------v----------v------------------+--------+-----------+--+
+ | rom_trim (rtl/rom_trim.sv): 32-cycle wait, codes 0..7, 8 reference reads a code,    |
+ | +1 guard; outputs launched on the falling edge, DOUT sampled on the rising edge     |
+ +---+----------+--------+---------+--------------------------------^-----------------+
+     | A[5:0]   | CEN_N  | REF     | TRIM[2:0]                      | DOUT[3:0]
+ +---v----------v--------v---------v--------------------------------+-----------------+
+ | rom_macro (spice/rom_macro.spice), transistors                                      |
+ |  dfxtp x6 (A), START = toggle flop xor latch; dlxtn REF/TRIM open in precharge      |
+ |  rom_predec -> rom_rowdec -> WL[15:0], WLREF  -> rom_array (generated, 17x16)       |
+ |  rom_colsel -> rom_colmux (4:1 PMOS) -> SL[3:0]; rom_precharge; rom_vref (0.9 VDD)  |
+ |  rom_refline x4 (RL: dummy SL+BL from VREF) ; rom_sa x4 (StrongARM + latch) -> DOUT |
+ |  rom_timing: rom_trimdec -> 6 replica groups (rom_replica) -> RBL -> rom_det (DONE) |
+ |    WLEN = START.DONE_N ends the wordline; SAE = START.DONE after the wordline is off |
+ +-------------------------------------------------------------------------------------+
+```
+
+## Results
+
+Every figure comes from `signoff` runs of the benches below on the schematic netlists
+(xschem leaf cells with junction areas and estimated wire loads, SPICE above them); nothing is
+drawn or extracted yet. "Pending" rows are listed, with their reasons, in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Commands
+
+    make          # netlist the leaf cells (xschem), check the generated array, build the logic's co-simulation models
+    make check    # the project's own tests, then `signoff run` on each configuration in signoff/
+
+`make check` is the test command; `.ci/run` installs what is missing, runs it from a clean
+clone and prints `signoff/pending`. A whole `signoff run` takes about an hour on 8 cores (each
+macro run simulates ~1.4 us of the whole macro on transistors, about 15 minutes on one thread).
+
+The project needs `signoff`, the sign-off command installed on this machine: it judges every
+row of the specification (its locked limits are `signoff/wander_rom.limits.toml`). Only a last
+line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
+`signoff/pending`.
+
+## Files
+
+| folder | what |
+|---|---|
+| xschem/ | leaf cells (hand-drawn xschem schematics; sizes explained beside the devices) |
+| spice/ | blocks above the leaves, hand-written SPICE; `rom_array.spice` is generated |
+| rom/ | `gen_array.tcl`: code file -> array netlist and expected data |
+| rtl/ | `rom_trim.sv`, the start-up search |
+| tb/ | Icarus benches of rom_trim, the d_cosim wrappers, the bench driver |
+| benches/ | ngspice benches: macro, ladder, sa_offset, rowdec; post scripts |
+| signoff/ | the sign-off configuration, the locked limits, the pending list |
+| tests/ | the project's own tests; tests/cases (test inputs), tests/faults (planted faults) |
+| doc/ | datasheet, design review table, notes on design failures |

@@ -1,0 +1,78 @@
+# wander-rom datasheet
+
+256-bit mask-programmed NOR ROM for SKY130 (sky130A), 64 words x 4 bits, one read per clock,
+replica-bitline read timing trimmed by a start-up search. Status: first cut, schematic level
+(xschem leaf cells with junction areas and estimated wire loads; no layout yet). Figures not
+yet met are listed in `signoff/pending` and marked below.
+
+## Pins
+
+rom_macro (`spice/rom_macro.spice`), the analog macro:
+
+| pin | dir | range / level | function |
+|---|---|---|---|
+| VDD | supply | 1.62-1.98 V | supply |
+| VSS | supply | 0 V | ground |
+| CLK | in | CMOS, VDD | clock, 100 MHz, 50 % duty; a read runs in its high phase |
+| CEN_N | in | CMOS | enable, active low, sampled on the rising CLK edge |
+| A[5:0] | in | CMOS | word address, sampled on the rising CLK edge; row A[5:2], column A[1:0] |
+| REF | in | CMOS | read the reference row (words 1010, 0101, 1010, 0101 for A[1:0] = 0..3); latch open while CLK is low |
+| TRIM[2:0] | in | CMOS | replica code 0 (shortest read) .. 7 (longest); latch open while CLK is low |
+| DOUT[3:0] | out | CMOS | data, valid an access time after the rising edge, held until the next enabled read; load: a sky130_fd_sc_hd__dfxtp_1 D pin + 5 fF |
+
+rom_trim (`rtl/rom_trim.sv`), the start-up search in front of the macro:
+
+| pin | dir | function |
+|---|---|---|
+| clk, rst_n | in | clock; asynchronous active-low reset |
+| addr[5:0], cen_n | in | user read, passed to the macro once ready = 1 |
+| trim_force, trim_in[2:0] | in | tester override of the code, from the read after ready = 1 (ignored while searching) |
+| dout[3:0] | in | the macro's DOUT |
+| m_a[5:0], m_cen_n, m_ref, m_trim[2:0] | out | to the macro's pins, launched on the falling clock edge |
+| ready | out | search done; user reads pass |
+| trim_code[2:0] | out | code chosen by the search (first passing code + 1) |
+| trim_fail | out | no code passed, or only code 7: code 7 is used |
+
+Search: 32 cycles after reset, then for each code 0..7 the four reference words twice; the
+first code whose 8 reads are right, plus one, is kept. ready rises 42 + 9c cycles after reset
+for a first pass at code c.
+
+## Conditions
+
+VDD 1.62 to 1.98 V, -40 to 125 C, 100 MHz. Corners judged: tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, res/cap high), ff_hot (ff, 1.98 V, 125 C, res/cap low), sf (1.62 V, -40 C), fs
+(1.98 V, 125 C). Sense-amplifier offset is untrimmed.
+
+## Figures
+
+DATASHEET_TABLE
+
+Notes on the figures:
+- Swing and signal are sampled when SAE crosses VDD/2, which already holds part of the
+  sense amplifier's common-mode kick on both SL and RL, and in this cut the sense enable fires
+  before the data wordline is fully off (ladder bench: sae_after_wl_off_ps < 0), so the lines
+  are still falling while the latch resolves. The reads are right at every corner, but the
+  signal at SAE is not yet the 50 mV the specification asks: see signoff/pending.
+- Energy is per read of the 64-word train at 100 MHz (two disabled cycles included), from the
+  macro's own supply, divider current included.
+
+## Plots
+
+![stored-0 swing against trim code](plots/ladder_swing.png)
+
+Stored-0 swing at SAE against the trim code (benches/ladder.sp, five corners, schematic).
+
+![access time at each corner](plots/access_corners.png)
+
+Access time, clock 50 % to the last toggling DOUT bit 50 % (benches/macro.sp, five corners,
+schematic).
+
+![swing and signal at each corner](plots/swing_signal_corners.png)
+
+Smallest and largest stored-0 swing and the worst signal at SAE over the 64 words
+(benches/macro.sp, five corners, schematic).
+
+## Area
+
+Not drawn yet: rom_sa and rom_timing are to be drawn in Magic (area rows area_sa, area_timing
+are pending).

@@ -1,0 +1,17 @@
+# rom_sa: slow regeneration at ss_cold broke the offset search
+
+Seen: signoff sim ... sa_offset --corner ss_cold --samples 30: sample 25 printed no offset;
+trial 7 (1-2 mV from the flip) still had DOUT at 1.19 V 1.5 ns after SAE, OUTP and OUTN both
+sitting at 0.7 V.
+
+Cause: at 1.62 V, -40 C, slow corner the cross-coupled pair rests at ~0.44 VDD with its input
+pair in deep triode; there both NMOS and PMOS of the latch have almost no overdrive
+(Vtn + |Vtp| is close to VDD), so the regeneration time constant is ~0.15 ns (0.04 ns at tt):
+1 mV in takes 0.57 ns, 10 uV 1.3 ns (identical dummy lines, no mismatch). With 50 mV of signal
+the SA still resolves in 0.36 ns, so reads are not affected; the search, which closes in on
+the flip, is.
+
+Fix (bench): the decision is read 3.2 ns after SAE (~20 time constants at ss_cold), and a DOUT
+still between logic levels then is taken as the flip itself, only inside the bracket of trials
+that read 0 and 1. Not fixed in the circuit: lower-Vt devices are outside the product's device
+set; the read path budget is met with signal.
