@@ -41,6 +41,8 @@ include mk/logic.mk
 test: all
 	tclsh tests/test_gen_array.tcl
 	tclsh tests/test_macro_post.tcl
+	tclsh tests/test_macro_measure.tcl
+	tclsh tests/test_ladder_measure.tcl
 	$(MAKE) logic-test
 	$(MAKE) logic-cosim-check
 

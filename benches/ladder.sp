@@ -51,81 +51,5 @@ CL3 DOUT3 0 5f
 .include $ROOT/spice/rom_vref.spice
 .include $ROOT/spice/rom_refline.spice
 
-.control
-set num_threads=1
-save v(CLKM) v(VDDM) v(xrom.SAE) v(xrom.SL0) v(xrom.SL2) v(xrom.RL0) v(xrom.RL2) v(xrom.WLREF)
-+ v(xrom.RBL) v(xrom.xtim.RWLA) v(xrom.xtim.RWLC) v(xrom.xtim.RWLD) v(xrom.xtim.RWLE)
-+ v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3)
-tran 5p 205n 0 50p
-let vh = c_vdd_p/2
-* the group line that is on at each code (table in spice/rom_trimdec.spice)
-let grp = vector(8)
-let sw = vector(8)
-let wlmin = 1e6
-let n = 12
-while n lt 20
-  let c = n - 12
-  let t0 = 5n + n*10n
-  let t1 = t0 + 10n
-  meas tran tsae when v(xrom.SAE)=$&vh rise=1 from=$&t0 to=$&t1
-  meas tran twl when v(xrom.WLREF)=$&vh rise=1 from=$&t0 to=$&t1
-  meas tran twlf when v(xrom.WLREF)=$&vh fall=1 from=$&twl to=$&t1
-  let wloff = 1e12*(tsae - twlf)
-  if wloff lt wlmin
-    let wlmin = wloff
-  end
-  meas tran trbl when v(xrom.RBL)=$&vh fall=1 from=$&t0 to=$&t1
-  if c lt 3
-    meas tran trwl when v(xrom.xtim.RWLA)=$&vh rise=1 from=$&t0 to=$&t1
-  end
-  if c eq 3
-    meas tran trwl when v(xrom.xtim.RWLC)=$&vh rise=1 from=$&t0 to=$&t1
-  end
-  if c eq 4
-    meas tran trwl when v(xrom.xtim.RWLC)=$&vh rise=1 from=$&t0 to=$&t1
-  end
-  if c eq 5
-    meas tran trwl when v(xrom.xtim.RWLD)=$&vh rise=1 from=$&t0 to=$&t1
-  end
-  if c gt 5
-    meas tran trwl when v(xrom.xtim.RWLE)=$&vh rise=1 from=$&t0 to=$&t1
-  end
-  meas tran vd find v(VDDM) at=$&tsae
-  meas tran s0 find v(xrom.SL0) at=$&tsae
-  meas tran s2 find v(xrom.SL2) at=$&tsae
-  let swc = 1000*(vd - (s0 + s2)/2)
-  let sw[c] = swc
-  let skew = 1e12*(twl - trwl)
-  let resid = 1e12*((tsae - twl) - (trbl - trwl))
-  let trep = 1e12*(trbl - trwl)
-  let tl = 1e12*(tsae - trbl)
-  echo tl_ps_c$&c = $&tl
-  echo swing_mv_c$&c = $&swc
-  echo skew_ps_c$&c = $&skew
-  echo resid_ps_c$&c = $&resid
-  echo trep_ps_c$&c = $&trep
-  let n = n + 1
-end
-let c = 0
-let kmin = 10
-let kmax = 0
-while c lt 7
-  let k = sw[c+1]/sw[c]
-  echo k_c$&c = $&k
-  if c gt 1
-    if c lt 6
-      if k lt kmin
-        let kmin = k
-      end
-      if k gt kmax
-        let kmax = k
-      end
-    end
-  end
-  let c = c + 1
-end
-echo k_landing_min = $&kmin
-echo sae_after_wl_off_ps = $&wlmin
-echo k_landing_max = $&kmax
-.endc
+.include $ROOT/benches/ladder_measure.ctl
 .end

@@ -1,0 +1,92 @@
+#!/usr/bin/env tclsh
+# Tests of the macro bench's measurement block (benches/macro_measure.ctl) together with
+# benches/macro_post.tcl, on a stand-in with known waveforms instead of the macro: the word read
+# in cycle k is k mod 64, DOUT1:0 carry its two low bits (DOUT0 starts 1.5 ns after the clock edge starts,
+# both with 100 ps edges: access 1.50 ns, 50 % to 50 %), DOUT3:2 stay 0; stored-0 lines sit 250 mV below
+# VDD at SAE and RL at 1.62 V (signal 70 mV); the supply draws 100 uA (1.8 pJ a cycle).
+# Ends with 'N passed, N failed'.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set ctl [file join $root benches macro_measure.ctl]
+set post [file join $root benches macro_post.tcl]
+set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] macro_measure_test.[pid]]
+file mkdir $tmp
+
+set passed 0
+set failed 0
+proc check {name cond} {
+    global passed failed
+    if {[uplevel 1 [list expr $cond]]} { incr passed; puts "ok   $name" } else { incr failed; puts "FAIL $name" }
+}
+
+# pulse for bit i of the cycle count k (cycle k starts at 105 ns + 10k ns), shifted by dt
+proc bitpulse {i dt lo hi} {
+    set half [expr {(1 << $i) * 10}]
+    set d [expr {105 + $half + $dt}]
+    return "PULSE($lo $hi ${d}n 100p 100p [expr {$half - 0.1}]n [expr {2 * $half}]n)"
+}
+
+proc deck {dir {dout1_dt 1.2} {ready 1}} {
+    global ctl
+    set f [open [file join $dir t.sp] w]
+    puts $f "* stand-in for the macro bench's measurement test"
+    puts $f ".param vdd=1.8 tclk=10n tstop=2.5u"
+    puts $f ".csparam c_vdd_p={vdd}\n.csparam c_tclk={tclk}\n.csparam c_tstop_p={tstop}"
+    puts $f "VDDM vddm_s 0 DC 1.8\nRDDM vddm_s VDDM 0.2\nRLOAD VDDM 0 18k"
+    puts $f "VCK CLKM 0 PULSE(0 1.8 5n 100p 100p 4.9n 10n)"
+    puts $f "VCEN CEN_NM 0 DC 0\nVREF REFM 0 DC 0"
+    for {set i 0} {$i < 6} {incr i} { puts $f "VA$i AM$i 0 [bitpulse $i -5 0 1.8]" }
+    puts $f "VQ0 DOUT0 0 [bitpulse 0 1.5 0 1.8]"
+    puts $f "VQ1 DOUT1 0 [bitpulse 1 $dout1_dt 0 1.8]"
+    puts $f "VQ2 DOUT2 0 DC 0\nVQ3 DOUT3 0 DC 0"
+    puts $f ".subckt standin\nVSAE SAE 0 PULSE(0 1.8 106n 100p 100p 3n 10n)"
+    puts $f "VS0 SL0 0 [bitpulse 0 0 1.55 1.8]\nVS1 SL1 0 [bitpulse 1 0 1.55 1.8]"
+    puts $f "VS2 SL2 0 DC 1.55\nVS3 SL3 0 DC 1.55"
+    for {set b 0} {$b < 4} {incr b} { puts $f "VR$b RL$b 0 DC 1.62" }
+    puts $f "xtim tim\n.ends standin"
+    puts $f ".subckt tim\nVW WLEN 0 PULSE(0 1.8 105.5n 100p 100p 3n 10n)\n.ends tim"
+    puts $f "xrom standin"
+    set r [expr {$ready ? 1.8 : 0}]
+    puts $f "VRDY ready_a 0 PWL(0 0 100n 0 100.1n $r)"
+    puts $f "VTC0 tc0_a 0 DC 1.8\nVTC1 tc1_a 0 DC 1.8\nVTC2 tc2_a 0 DC 0\nVTF tfail_a 0 DC 0"
+    puts $f "VDN done_a 0 PWL(0 0 745n 0 745.1n 1.8)"
+    puts $f ".include $ctl"
+    puts $f ".end"
+    close $f
+    set f [open [file join $dir exp.txt] w]
+    for {set w 0} {$w < 64} {incr w} { puts $f "$w 00[expr {($w >> 1) & 1}][expr {$w & 1}]" }
+    close $f
+}
+
+proc run {dir args} {
+    global post
+    file mkdir $dir
+    deck $dir {*}$args
+    set rc [catch {exec sh -c "cd '$dir' && ngspice -b t.sp > run.log 2>&1"}]
+    set prc [catch {exec tclsh $post [file join $dir cycles.txt] [file join $dir exp.txt] [file join $dir run.log]} out]
+    set figs {}
+    foreach line [split $out \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> k v]} { dict set figs $k $v }
+    }
+    return [list $rc $prc $figs]
+}
+proc near {a b tol} { expr {abs($a - $b) <= $tol} }
+
+lassign [run $tmp/good] rc prc figs
+check "known waveforms: ngspice and post run" {$rc == 0 && $prc == 0}
+if {$prc == 0} {
+    check "bit_errors 0" {[dict get $figs bit_errors] == 0}
+    check "access 1.50 ns" {[near [dict get $figs access_ns] 1.50 0.01]}
+    check "energy 1.8 pJ" {[near [dict get $figs energy_pj] 1.8 0.02]}
+    check "swing 250 mV" {[near [dict get $figs swing0_min_mv] 250 1] && [near [dict get $figs swing0_max_mv] 250 1]}
+    check "signal 70 mV" {[near [dict get $figs signal_mv] 70 1]}
+}
+# DOUT1 late by a cycle: the sampled bit is the last word's
+lassign [run $tmp/late 10.2] rc prc figs
+check "a late DOUT bit is counted as errors" {$prc == 0 && [dict get $figs bit_errors] >= 32}
+# no ready: the search never ended, the block stops and nothing is measured
+lassign [run $tmp/noready 1.2 0] rc prc figs
+check "no ready: no figures" {$prc != 0}
+file delete -force $tmp
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
