@@ -6,17 +6,10 @@
 # 350 ps, tL 450 ps, residual 250 ps, SAE 200 ps after the wordline falls, and the swing steps
 # of the chosen swings. Ends with 'N passed, N failed'.
 set here [file dirname [file normalize [info script]]]
+source [file join $here testlib.tcl]
 set root [file dirname $here]
 set ctl [file join $root benches ladder_measure.ctl]
-set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] ladder_measure_test.[pid]]
-file mkdir $tmp
-set passed 0
-set failed 0
-proc check {name cond} {
-    global passed failed
-    if {[uplevel 1 [list expr $cond]]} { incr passed; puts "ok   $name" } else { incr failed; puts "FAIL $name" }
-}
-proc near {a b tol} { expr {abs($a - $b) <= $tol} }
+set tmp [scratch ladder_measure_test]
 
 # swings: mV for codes 0..7 (cycles 12..19)
 proc run {name swings {sae 1}} {
@@ -79,5 +72,4 @@ foreach {name sw} {
 set figs [run nosae $base 0]
 check "no SAE: no swing, no step" {![dict exists $figs swing_mv_c3] && ![dict exists $figs k_landing_min]}
 file delete -force $tmp
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -6,18 +6,12 @@
 # VDD at SAE and RL at 1.62 V (signal 70 mV); the supply draws 100 uA (1.8 pJ a cycle).
 # Ends with 'N passed, N failed'.
 set here [file dirname [file normalize [info script]]]
+source [file join $here testlib.tcl]
 set root [file dirname $here]
 set ctl [file join $root benches macro_measure.ctl]
 set post [file join $root benches macro_post.tcl]
-set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] macro_measure_test.[pid]]
-file mkdir $tmp
+set tmp [scratch macro_measure_test]
 
-set passed 0
-set failed 0
-proc check {name cond} {
-    global passed failed
-    if {[uplevel 1 [list expr $cond]]} { incr passed; puts "ok   $name" } else { incr failed; puts "FAIL $name" }
-}
 
 # pulse for bit i of the cycle count k (cycle k starts at 105 ns + 10k ns), shifted by dt
 proc bitpulse {i dt lo hi} {
@@ -70,7 +64,6 @@ proc run {dir args} {
     }
     return [list $rc $prc $figs]
 }
-proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 
 lassign [run $tmp/good] rc prc figs
 check "known waveforms: ngspice and post run" {$rc == 0 && $prc == 0}
@@ -88,5 +81,4 @@ check "a late DOUT bit is counted as errors" {$prc == 0 && [dict get $figs bit_e
 lassign [run $tmp/noready 1.2 0] rc prc figs
 check "no ready: no figures" {$prc != 0}
 file delete -force $tmp
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -6,13 +6,8 @@ set root [file dirname $here]
 set post [file join $root benches macro_post.tcl]
 source $post
 
-set passed 0
-set failed 0
-proc check {name cond} {
-    global passed failed
-    if {[uplevel 1 [list expr $cond]]} { incr passed; puts "ok   $name" } else { incr failed; puts "FAIL $name" }
-}
-proc near {a b {tol 1e-6}} { expr {abs($a - $b) <= $tol * max(1.0, abs($b))} }
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+proc rel_near {a b {tol 1e-6}} { expr {abs($a - $b) <= $tol * max(1.0, abs($b))} }
 
 # a code: word w stores bits (w*5+3) mod 16 (bit 3 first)
 proc code_bits {w} { format %04b [expr {($w * 5 + 3) % 16}] }
@@ -55,12 +50,12 @@ proc train {} {
 # 1. a clean train: known figures
 set res [analyse [train] $words 0]
 check "clean: no bit errors" {[dict get $res bit_errors] == 0}
-check "clean: access 1.5 ns" {[near [dict get $res access_ns] 1.5]}
-check "clean: swing 250 mV" {[near [dict get $res swing0_min_mv] 250] && [near [dict get $res swing0_max_mv] 250]}
+check "clean: access 1.5 ns" {[rel_near [dict get $res access_ns] 1.5]}
+check "clean: swing 250 mV" {[rel_near [dict get $res swing0_min_mv] 250] && [rel_near [dict get $res swing0_max_mv] 250]}
 # signal: stored 0: RL - SL = 1.62 - 1.55 = 70 mV; stored 1: 1.8 - 1.62 = 180 mV
-check "clean: signal 70 mV" {[near [dict get $res signal_mv] 70]}
+check "clean: signal 70 mV" {[rel_near [dict get $res signal_mv] 70]}
 # energy: 66 cycles of 1 pJ over 64 reads
-check "clean: energy per read" {[near [dict get $res energy_pj] [expr {66.0 / 64}]]}
+check "clean: energy per read" {[rel_near [dict get $res energy_pj] [expr {66.0 / 64}]]}
 check "clean: 64 reads, 2 disabled" {[dict get $res reads] == 64 && [dict get $res disabled] == 2}
 
 # 2. one wrong bit
@@ -76,9 +71,9 @@ foreach {i j name} {3 40 "small first" 40 3 "large first"} {
     lset rows $i [read_row [dict get [lindex $rows $i] c_a] 0.20 1.0e-9]
     lset rows $j [read_row [dict get [lindex $rows $j] c_a] 0.30 2.0e-9]
     set res [analyse $rows $words 0]
-    check "$name: swing min 200" {[near [dict get $res swing0_min_mv] 200]}
-    check "$name: swing max 300" {[near [dict get $res swing0_max_mv] 300]}
-    check "$name: access 2.0 ns" {[near [dict get $res access_ns] 2.0]}
+    check "$name: swing min 200" {[rel_near [dict get $res swing0_min_mv] 200]}
+    check "$name: swing max 300" {[rel_near [dict get $res swing0_max_mv] 300]}
+    check "$name: access 2.0 ns" {[rel_near [dict get $res access_ns] 2.0]}
 }
 
 # 4. the other error events
@@ -108,8 +103,7 @@ lappend rows [read_row 4]
 check "reference word 1 reads 0101" {[dict get [analyse $rows $words 0] bit_errors] == 0}
 
 # 5. inputs it cannot read make the script exit 1
-set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] macro_post_test.[pid]]
-file mkdir $tmp
+set tmp [scratch macro_post_test]
 proc write_cycles {path rows {cols_out ""}} {
     global cols
     if {$cols_out eq ""} { set cols_out $cols }
@@ -157,5 +151,4 @@ lassign [run_post $tmp/good.txt $tmp/exp.txt $tmp/nolog.log] rc out
 check "script: run log without trim_fail fails" {$rc != 0}
 file delete -force $tmp
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
