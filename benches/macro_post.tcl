@@ -7,7 +7,8 @@
 # columns named in its first line); expected.txt by rom/gen_array.tcl (one line a word:
 # "WORD BITS", bit 3 first); run.log holds the deck's "trim_fail = N".
 #
-# Prints: bit_errors, access_ns, energy_pj, swing0_min_mv, swing0_max_mv, signal_mv.
+# Prints: bit_errors, access_ns, energy_pj, swing0_min_mv, swing0_max_mv, signal_mv; access_ns
+# only if some DOUT bit toggled in a read, the swings only if a stored 0 was read.
 # bit_errors counts a wrong DOUT bit at each sample point, a DOUT that moves in a disabled
 # cycle, a missing or early sense enable (an SAE edge before WLEN), an SAE in a disabled cycle,
 # and a search that ended in trim_fail. Any input it cannot read makes it exit 1.
@@ -137,11 +138,13 @@ proc analyse {rows words trim_fail} {
     }
     if {$reads < 64} { fail "only $reads enabled reads after the search (64 expected)" }
     if {[dict size $seen] < 64} { fail "only [dict size $seen] distinct words read" }
-    if {$access < 0} { fail "no DOUT bit toggled in any read" }
-    if {$swmax < 0} { fail "no stored 0 was read" }
-    return [dict create bit_errors $errors access_ns [expr {$access * 1e9}] \
-        energy_pj [expr {$energy / $reads * 1e12}] swing0_min_mv $swmin \
-        swing0_max_mv $swmax signal_mv $sigmin reads $reads disabled $disabled]
+    set res [dict create bit_errors $errors energy_pj [expr {$energy / $reads * 1e12}] \
+        signal_mv $sigmin reads $reads disabled $disabled]
+    # a macro whose DOUT never moves, or that read no stored 0, has no access time or swing:
+    # those figures are left out (their rows then have no value and fail), bit_errors stays
+    if {$access >= 0} { dict set res access_ns [expr {$access * 1e9}] }
+    if {$swmax > -1e9} { dict set res swing0_min_mv $swmin; dict set res swing0_max_mv $swmax }
+    return $res
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "macro_post.tcl"} {
@@ -152,6 +155,10 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "macro_post.tcl"} {
     if {$log eq ""} { set log [file join $dir run.log] }
     set res [analyse [read_cycles $cyc] [read_expected $exp] [read_trim_fail $log]]
     foreach k {bit_errors access_ns energy_pj swing0_min_mv swing0_max_mv signal_mv} {
+        if {![dict exists $res $k]} {
+            puts stderr "macro_post: no $k: no read gave it (see bit_errors)"
+            continue
+        }
         set v [dict get $res $k]
         if {$k eq "bit_errors"} { puts "$k = $v" } else { puts [format "%s = %.4g" $k $v] }
     }

@@ -102,6 +102,17 @@ lset rows 4 $r
 lappend rows [read_row 4]
 check "reference word 1 reads 0101" {[dict get [analyse $rows $words 0] bit_errors] == 0}
 
+# 4b. a macro whose DOUT never moves: bit errors counted, no access time, no made-up figure
+set rows {}
+foreach r [train] {
+    foreach b {3 2 1 0} { dict set r c_q$b 0 }
+    dict set r c_tq -1
+    lappend rows $r
+}
+set res [analyse $rows $words 0]
+check "stuck DOUT: bit errors counted" {[dict get $res bit_errors] > 0}
+check "stuck DOUT: no access time" {![dict exists $res access_ns]}
+
 # 5. inputs it cannot read make the script exit 1
 set tmp [scratch macro_post_test]
 proc write_cycles {path rows {cols_out ""}} {
