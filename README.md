@@ -29,7 +29,7 @@ reference row reads right twice, then adds one code of guard. A tester can force
  |  rom_colsel -> rom_colmux (4:1 PMOS) -> SL[3:0]; rom_precharge; rom_vref (0.9 VDD)  |
  |  rom_refline x4 (RL: dummy SL+BL from VREF) ; rom_sa x4 (StrongARM + latch) -> DOUT |
  |  rom_timing: rom_trimdec -> 6 replica groups (rom_replica) -> RBL -> rom_det (DONE) |
- |    WLEN = START.DONE_N ends the wordline; SAE = START.DONE after the wordline is off |
+ |    WLEN = START.DONE_N ends the wordline; SAE = START.(DONE through a row-path copy)|
  +-------------------------------------------------------------------------------------+
 ```
 
@@ -41,14 +41,14 @@ drawn or extracted yet. "Pending" rows are listed, with their reasons, in `signo
 
 | row | limit | figure (run: bench, corner, netlist) | status |
 |---|---|---|---|
-| bit errors, search then 64 words at 100 MHz | 0 at every corner | 0 at tt, ss_cold, ff_hot, sf, fs and 3 mismatch samples at tt (macro, schematic) | met |
+| bit errors, search then 64 words at 100 MHz | 0 at every corner | 0 at tt, ss_cold, ff_hot, sf, fs and 5 mismatch samples at tt (macro, schematic) | met |
 | search landing | codes 2-5 | trim_code 3 at tt (first pass at code 2); 1 at ss_cold and sf (macro, schematic) | tt met; listed |
 | access time at typical | <= 2.5 ns | 1.54 ns (macro, tt, schematic) | met |
 | access time at 1.62 V, -40 C, ss | <= 5.0 ns (stretch 3.5) | 2.35 ns (macro, ss_cold, schematic; not yet extracted) | met on the schematic |
 | energy per read at tt | <= 1.5 pJ | 3.56 pJ (macro, tt, schematic) | pending |
 | worst signal at SAE | >= 50 mV | -70 mV at ss_cold, -2 mV at tt (macro, schematic) | pending |
 | SA offset sigma / mean | read margin budget | sigma 3.1-3.3 mV, mean -1.1 to -0.1 mV (sa_offset, 30 samples, 5 corners, schematic) | met |
-| read margin | >= 50 mV | follows the signal: negative at ss_cold | pending |
+| read margin | >= 50 mV | -86 mV: worst signal less abs(mean) and 4.5 sigma of offset (goal over the runs above) | pending |
 | swing spread | <= 2.0 (stretch 1.5) | 663 / 24 mV = 27 (macro, ff_hot / ss_cold, schematic) | pending |
 | swing step at the landing codes | [1.50, 1.64] (project row) | 1.04-1.30 min, 1.26-1.51 max (ladder, 5 corners, schematic) | min pending |
 | model against the extracted macro | within 10 % | model not built | pending |
