@@ -1,6 +1,3 @@
-# wander-rom: build everything from source, run the project's tests and the sign-off.
-#   make          netlist the leaf cells, generate the array, build the logic's co-simulation models
-#   make check    the project's own tests, then `signoff run` on each configuration in signoff/
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -23,21 +20,22 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(BUILD)/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# the array netlist is committed beside its generator; the expected data is built
+# array netlist and expected data
 array: $(BUILD)/rom/expected.txt
 $(BUILD)/rom/expected.txt: rom/gen_array.tcl $(CODE)
 	@mkdir -p $(BUILD)/rom
 	tclsh rom/gen_array.tcl $(CODE) $(BUILD)/rom/rom_array.spice $@
-	@# the committed netlist must be the generator's output (its header names its own path)
-	@diff -q <(grep -v '^\*   tclsh' $(BUILD)/rom/rom_array.spice) <(grep -v '^\*   tclsh' spice/rom_array.spice) >/dev/null || \
+	@cmp -s $(BUILD)/rom/rom_array.spice spice/rom_array.spice || \
 	  { echo "spice/rom_array.spice differs from the generator's output: run make regen-array"; rm -f $@; exit 1; }
 
 .PHONY: regen-array
 regen-array:
+	@mkdir -p $(BUILD)/rom
 	tclsh rom/gen_array.tcl $(CODE) spice/rom_array.spice $(BUILD)/rom/expected.txt
 
 include mk/logic.mk
 
+# project tests
 test: all
 	tclsh tests/test_gen_array.tcl
 	tclsh tests/test_macro_post.tcl

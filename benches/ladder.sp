@@ -1,22 +1,15 @@
-* wander-rom ladder bench: the whole macro reads the reference word s=0 (1010: bits 0 and 2
-* store 0) once with each trim code, twice round the ladder, from a settled supply.
-* Prints, from the second pass, the stored-0 swing at sense enable for each code, the swing
-* step k(c) = swing(c+1)/swing(c) (design review R2; the guard code's step must lie in
-* [1.50, 1.64] wherever a first pass can land, codes 2-5), the skew between the data
-* wordline and the replica wordline (R8), and the residual of the detector-to-SAE
-* cancellation: data window (WL 50% to SAE) less replica window (RWL 50% to RBL at VDD/2), and
-* how long after the data wordline falls through VDD/2 the sense enable rises (worst code).
+* ladder bench: the reference word 0 read once at each trim code, twice round the ladder
 .param tclk=10n
 .csparam c_vdd_p={vdd}
 .option method=gear klu
 VDDM VDDM 0 PWL(0 0 20n {vdd})
 VDDL VDDL 0 PWL(0 0 20n {vdd})
-* clock rises at 5 ns + n x 10 ns; the inputs change on falling edges, as rom_trim launches them
+* clock rises at 5 ns + n x 10 ns, inputs change on falling edges
 VCK ck_s 0 PULSE(0 {vdd} 5n 100p 100p {tclk/2-100p} {tclk})
 RCK ck_s ck_r 50
 xckb1 ck_r 0 0 VDDL VDDL ck_b1 sky130_fd_sc_hd__clkbuf_4
 xckb2 ck_b1 0 0 VDDL VDDL CLKM sky130_fd_sc_hd__clkbuf_4
-* read n >= 4 uses code (n-4) mod 8
+* read n >= 4 uses code (n - 4) mod 8
 VT0 t0_s 0 PULSE(0 {vdd} 50n 100p 100p 9.9n 20n)
 VT1 t1_s 0 PULSE(0 {vdd} 60n 100p 100p 19.9n 40n)
 VT2 t2_s 0 PULSE(0 {vdd} 80n 100p 100p 39.9n 80n)
@@ -26,7 +19,7 @@ RT2 t2_s t2_r 50
 xbt0 t0_r 0 0 VDDL VDDL TRIMM0 sky130_fd_sc_hd__buf_2
 xbt1 t1_r 0 0 VDDL VDDL TRIMM1 sky130_fd_sc_hd__buf_2
 xbt2 t2_r 0 0 VDDL VDDL TRIMM2 sky130_fd_sc_hd__buf_2
-* REF = 1, A = 0, CEN_N = 0 through kit buffers (tie cells stand for the logic's outputs)
+* ref = 1, a = 0, cen_n = 0 through kit buffers
 xbr VDDL 0 0 VDDL VDDL REFM sky130_fd_sc_hd__buf_2
 xba 0 0 0 VDDL VDDL A0M sky130_fd_sc_hd__buf_2
 xrom CLKM A0M A0M A0M A0M A0M A0M A0M REFM TRIMM0 TRIMM1 TRIMM2 DOUT0 DOUT1 DOUT2 DOUT3 VDDM 0 rom_macro
@@ -40,7 +33,6 @@ CL2 DOUT2 0 5f
 CL3 DOUT3 0 5f
 
 .include $ROOT/spice/rom_macro.spice
-.include $ROOT/spice/rom_timing.spice
 .include $ROOT/spice/rom_trimdec.spice
 .include $ROOT/spice/rom_predec.spice
 .include $ROOT/spice/rom_rowdec.spice

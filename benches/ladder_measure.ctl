@@ -1,71 +1,116 @@
-* ladder_measure.ctl: the ladder bench's measurement (its .control block), included by
-* benches/ladder.sp and by the test deck that tests/test_ladder_measure.tcl writes. Reads
-* cycles n = 12..19 (clock at 5 ns + n x 10 ns, code n - 12) and expects the nodes VDDM,
-* xrom.SAE, xrom.SL0, xrom.SL2, xrom.WLREF, xrom.RBL, xrom.xtim.RWLA/C/D/E and the constant
-* vector c_vdd_p (.csparam).
+* a cycle without its events stops the block, since a failed measure keeps an old value
+* the trip is the latch output rising through half supply: at the fast corners the detector
+* trips before rbl reaches half supply and the restore device lifts rbl again
+* window budgets hold on the landing codes 2 to 5; each code's first line is in rom_trimdec
 .control
 set num_threads=1
-save v(CLKM) v(VDDM) v(xrom.SAE) v(xrom.SL0) v(xrom.SL2) v(xrom.RL0) v(xrom.RL2) v(xrom.WLREF)
-+ v(xrom.RBL) v(xrom.xtim.RWLA) v(xrom.xtim.RWLC) v(xrom.xtim.RWLD) v(xrom.xtim.RWLE)
+save v(CLKM) v(VDDM) v(xrom.SAE) v(xrom.TRIP) v(xrom.SL0) v(xrom.SL2) v(xrom.WLREF) v(xrom.RBL)
++ v(xrom.xtim.RL0) v(xrom.xtim.RL1) v(xrom.xtim.RL2) v(xrom.xtim.RL3) v(xrom.xtim.RL4)
++ v(xrom.BL0) v(xrom.BL2) v(xrom.BL5) v(xrom.BL7) v(xrom.BL8) v(xrom.BL10) v(xrom.BL13) v(xrom.BL15)
 + v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3)
 tran 5p 205n 0 50p
 let vh = c_vdd_p/2
-* the group line that is on at each code (table in spice/rom_trimdec.spice)
-let grp = vector(8)
+let v10 = c_vdd_p/10
 let sw = vector(8)
-let wlmin = 1e6
+let aftmin = 1e6
+let aftmax = -1e6
+let repmin = 1e6
+let resmin = 1e6
+let resmax = -1e6
+let t2fmax = -1e6
+let slopemax = 0
+let blmin = 1e6
+let rblmin = 1e6
 let n = 12
 while n lt 20
   let c = n - 12
   let t0 = 5n + n*10n
   let t1 = t0 + 10n
-  * every event must be found in every cycle: a cycle without one stops the block with no
-  * figures (a failed measure would keep an old value)
   meas tran sxm max v(xrom.SAE) from=$&t0 to=$&t1
   meas tran wxm max v(xrom.WLREF) from=$&t0 to=$&t1
-  meas tran rxm min v(xrom.RBL) from=$&t0 to=$&t1
-  let okc = (sxm gt vh) * (wxm gt vh) * (rxm lt vh)
+  meas tran dxm max v(xrom.TRIP) from=$&t0 to=$&t1
+  let okc = (sxm gt vh) * (wxm gt vh) * (dxm gt vh)
   if okc lt 1
-    echo ladder_incomplete: cycle $&n has no SAE, wordline or replica trip
+    echo ladder_incomplete: cycle $&n has no SAE, wordline or trip
     quit 1
   end
   meas tran tsae when v(xrom.SAE)=$&vh rise=1 from=$&t0 to=$&t1
   meas tran twl when v(xrom.WLREF)=$&vh rise=1 from=$&t0 to=$&t1
   meas tran twlf when v(xrom.WLREF)=$&vh fall=1 from=$&twl to=$&t1
-  let wloff = 1e12*(tsae - twlf)
-  if wloff lt wlmin
-    let wlmin = wloff
-  end
-  meas tran trbl when v(xrom.RBL)=$&vh fall=1 from=$&t0 to=$&t1
+  meas tran twl10 when v(xrom.WLREF)=$&v10 fall=1 from=$&twl to=$&t1
+  meas tran trbl when v(xrom.TRIP)=$&vh rise=1 from=$&t0 to=$&t1
   if c lt 3
-    meas tran trwl when v(xrom.xtim.RWLA)=$&vh rise=1 from=$&t0 to=$&t1
+    meas tran trwl when v(xrom.xtim.RL3)=$&vh rise=1 from=$&t0 to=$&t1
   end
   if c eq 3
-    meas tran trwl when v(xrom.xtim.RWLC)=$&vh rise=1 from=$&t0 to=$&t1
+    meas tran trwl when v(xrom.xtim.RL4)=$&vh rise=1 from=$&t0 to=$&t1
   end
   if c eq 4
-    meas tran trwl when v(xrom.xtim.RWLC)=$&vh rise=1 from=$&t0 to=$&t1
+    meas tran trwl when v(xrom.xtim.RL2)=$&vh rise=1 from=$&t0 to=$&t1
   end
   if c eq 5
-    meas tran trwl when v(xrom.xtim.RWLD)=$&vh rise=1 from=$&t0 to=$&t1
+    meas tran trwl when v(xrom.xtim.RL1)=$&vh rise=1 from=$&t0 to=$&t1
   end
-  if c gt 5
-    meas tran trwl when v(xrom.xtim.RWLE)=$&vh rise=1 from=$&t0 to=$&t1
+  if c eq 6
+    meas tran trwl when v(xrom.xtim.RL1)=$&vh rise=1 from=$&t0 to=$&t1
+  end
+  if c eq 7
+    meas tran trwl when v(xrom.xtim.RL0)=$&vh rise=1 from=$&t0 to=$&t1
   end
   meas tran vd find v(VDDM) at=$&tsae
   meas tran s0 find v(xrom.SL0) at=$&tsae
   meas tran s2 find v(xrom.SL2) at=$&tsae
   let swc = 1000*(vd - (s0 + s2)/2)
   let sw[c] = swc
-  let skew = 1e12*(twl - trwl)
-  let resid = 1e12*((tsae - twl) - (trbl - trwl))
+  let dwin = 1e12*(twlf - twl)
   let trep = 1e12*(trbl - trwl)
-  let tl = 1e12*(tsae - trbl)
-  echo tl_ps_c$&c = $&tl
+  let resf = (dwin - trep)/trep
+  let t2f = 1e12*(twlf - trbl)
+  let aft = 1e12*(tsae - twl10)
+  let skew = 1e12*(twl - trwl)
+  let slope = swc/dwin
   echo swing_mv_c$&c = $&swc
-  echo skew_ps_c$&c = $&skew
-  echo resid_ps_c$&c = $&resid
-  echo trep_ps_c$&c = $&trep
+  echo data_window_ps_c$&c = $&dwin
+  echo replica_window_ps_c$&c = $&trep
+  echo residual_c$&c = $&resf
+  echo trip_to_fall_ps_c$&c = $&t2f
+  echo sae_after_wl_off_ps_c$&c = $&aft
+  echo start_skew_ps_c$&c = $&skew
+  if aft lt aftmin
+    let aftmin = aft
+  end
+  if aft gt aftmax
+    let aftmax = aft
+  end
+  if slope gt slopemax
+    let slopemax = slope
+  end
+  if c gt 1
+    if c lt 6
+      if trep lt repmin
+        let repmin = trep
+      end
+      if resf lt resmin
+        let resmin = resf
+      end
+      if resf gt resmax
+        let resmax = resf
+      end
+      if t2f gt t2fmax
+        let t2fmax = t2f
+      end
+    end
+  end
+  meas tran rbm min v(xrom.RBL) from=$&t0 to=$&t1
+  if rbm lt rblmin
+    let rblmin = rbm
+  end
+  foreach b 0 2 5 7 8 10 13 15
+    meas tran blm min v(xrom.BL$b) from=$&t0 to=$&t1
+    if blm lt blmin
+      let blmin = blm
+    end
+  end
   let n = n + 1
 end
 let c = 0
@@ -86,7 +131,17 @@ while c lt 7
   end
   let c = c + 1
 end
+let blmv = 1000*blmin
+let rblmv = 1000*rblmin
 echo k_landing_min = $&kmin
-echo sae_after_wl_off_ps = $&wlmin
 echo k_landing_max = $&kmax
+echo slope_max_mv_ps = $&slopemax
+echo replica_window_min_ps = $&repmin
+echo residual_min = $&resmin
+echo residual_max = $&resmax
+echo trip_to_fall_max_ps = $&t2fmax
+echo sae_after_wl_off_min_ps = $&aftmin
+echo sae_after_wl_off_max_ps = $&aftmax
+echo bl_lowest_mv = $&blmv
+echo rbl_lowest_mv = $&rblmv
 .endc

@@ -1,7 +1,4 @@
 #!/usr/bin/env bash
-# logic bench (a command bench, no corners): the Icarus reset test of rom_trim.
-# Prints reset_unknowns = N, the output bits seen unknown after reset. The self-checking bench
-# around the real-number model (figure failures) is not built yet: it stays on signoff/pending.
 set -euo pipefail
 out=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$out"

@@ -1,20 +1,7 @@
 #!/usr/bin/env tclsh
-# macro_post.tcl: figures of the macro bench from its per-cycle samples.
-#
-# Usage: tclsh benches/macro_post.tcl [CYCLES EXPECTED RUNLOG]
-#   defaults: $SIGNOFF_DIR/cycles.txt, build/rom/expected.txt, $SIGNOFF_DIR/run.log
-# cycles.txt is written by benches/macro.sp (one row a clock cycle after the search ended,
-# columns named in its first line); expected.txt by rom/gen_array.tcl (one line a word:
-# "WORD BITS", bit 3 first); run.log holds the deck's "trim_fail = N".
-#
-# Prints: bit_errors, access_ns, energy_pj, swing0_min_mv, swing0_max_mv, signal_mv; access_ns
-# only if some DOUT bit toggled in a read, the swings only if a stored 0 was read.
-# bit_errors counts a wrong DOUT bit at each sample point, a DOUT that moves in a disabled
-# cycle, a missing or early sense enable (an SAE edge before WLEN), an SAE in a disabled cycle,
-# and a search that ended in trim_fail. Any input it cannot read makes it exit 1.
-
 proc fail {msg} { puts stderr "macro_post: $msg"; exit 1 }
 
+# expected data, one "WORD BITS" line a word
 proc read_expected {path} {
     if {[catch {open $path r} f]} { fail "cannot read expected data $path" }
     set n 0
@@ -36,6 +23,7 @@ proc read_expected {path} {
     return $words
 }
 
+# cycle samples, one row a cycle under a line of column names
 proc read_cycles {path} {
     if {[catch {open $path r} f]} { fail "cannot read cycle samples $path" }
     set rows {}
@@ -76,13 +64,15 @@ proc read_trim_fail {path} {
     return $tf
 }
 
-# The reference row: cell (b, s) stores (b + s) mod 2.
+# reference row: cell (b, s) stores (b + s) mod 2
 proc ref_word {s} {
     set bits ""
     foreach b {3 2 1 0} { append bits [expr {($b + $s) % 2}] }
     return $bits
 }
 
+# A wrong DOUT bit, DOUT moving or SAE firing in a disabled cycle, a missing or early SAE and
+# a failed search each count as a bit error.
 proc analyse {rows words trim_fail} {
     set errors [expr {$trim_fail ? 1 : 0}]
     set access -1.0
@@ -97,7 +87,7 @@ proc analyse {rows words trim_fail} {
         set vdd [dict get $r c_vdd]
         set vh [expr {$vdd / 2.0}]
         if {[dict get $r c_cen] > 0.5} {
-            # disabled cycle: DOUT holds, no sense enable
+            # disabled cycle
             incr disabled
             if {[dict get $r c_mv] > $vh} { incr errors }
             if {[dict get $r c_tsae] >= 0} { incr errors }
@@ -113,7 +103,7 @@ proc analyse {rows words trim_fail} {
             set exp [dict get $words $a]
             dict set seen $a 1
         }
-        # an SAE edge must come, and after WLEN (design review R1)
+        # SAE must come, and after WLEN
         set tsae [dict get $r c_tsae]
         set twl [dict get $r c_twl]
         if {$tsae < 0 || $twl < 0 || $tsae <= $twl} { incr errors }
@@ -140,13 +130,14 @@ proc analyse {rows words trim_fail} {
     if {[dict size $seen] < 64} { fail "only [dict size $seen] distinct words read" }
     set res [dict create bit_errors $errors energy_pj [expr {$energy / $reads * 1e12}] \
         signal_mv $sigmin reads $reads disabled $disabled]
-    # a macro whose DOUT never moves, or that read no stored 0, has no access time or swing:
-    # those figures are left out (their rows then have no value and fail), bit_errors stays
+    # Leave out the access time or swings when no read gives them, so that their rows fail
+    # while bit_errors still counts.
     if {$access >= 0} { dict set res access_ns [expr {$access * 1e9}] }
     if {$swmax > -1e9} { dict set res swing0_min_mv $swmin; dict set res swing0_max_mv $swmax }
     return $res
 }
 
+# figures of a run, when called as a script
 if {[info exists ::argv0] && [file tail $::argv0] eq "macro_post.tcl"} {
     set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
     lassign $::argv cyc exp log

@@ -1,18 +1,10 @@
-* rowdec: wander-rom row path bench: rom_predec + rom_rowdec + rom_array (test code).
-* Inputs A[5:2], REFL, WLEN_D and the bitline precharge come from PWL sources through
-* kit buffers (sky130_fd_sc_hd__buf_2: real source impedance and edges). Bitlines are
-* precharged by a pfet and float while a wordline is up, as in a read.
-* Three reads: row 15 (far row, PA3 & PB3), row 0 (PA0 & PB0), then the reference row.
-* Prints: WLEN_D 50% to WL 50% delay (rise and fall), WL 10-90% rise and 90-10% fall,
-* WLEN_D to PB 50% delay and PB 10-90% rise, the row NAND2 output's 90-10% fall,
-* the reference row's skew against a data row, and the highest unselected wordline.
+* row decoder bench
 
 .param tr=100p
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 
-* stimulus (ns): address and REFL settle 2 ns before WLEN_D rises, WLEN_D high 2 ns
-*   0-5 row 15, WLEN_D 2-4;  5-10 row 0, WLEN_D 7-9;  10-15 REFL=1, WLEN_D 12-14
+* reads of row 15, row 0 and the reference row, 5 ns apart
 Vs_a2 s_a2 0 PWL(0 {vdd} 5n {vdd} '5n+tr' 0)
 Vs_a3 s_a3 0 PWL(0 {vdd} 5n {vdd} '5n+tr' 0)
 Vs_a4 s_a4 0 PWL(0 {vdd} 5n {vdd} '5n+tr' 0)
@@ -21,11 +13,12 @@ Vs_rf s_rf 0 PWL(0 0 10n 0 '10n+tr' {vdd})
 Vs_wl s_wl 0 PWL(0 0 2n 0 '2n+tr' {vdd} 4n {vdd} '4n+tr' 0
 +                7n 0 '7n+tr' {vdd} 9n {vdd} '9n+tr' 0
 +                12n 0 '12n+tr' {vdd} 14n {vdd} '14n+tr' 0)
-* PRE_N: precharge (low) except while a wordline may be up (1.8-4.6, 6.8-9.6, 11.8-14.6 ns)
+* precharge off while a wordline may be up
 Vs_pr s_pr 0 PWL(0 0 1.8n 0 '1.8n+tr' {vdd} 4.6n {vdd} '4.6n+tr' 0
 +                6.8n 0 '6.8n+tr' {vdd} 9.6n {vdd} '9.6n+tr' 0
 +                11.8n 0 '11.8n+tr' {vdd} 14.6n {vdd} '14.6n+tr' 0)
 
+* kit buffers give the inputs a real source impedance and edges
 Xb_a2 s_a2 VSS VSS VDD VDD A2 sky130_fd_sc_hd__buf_2
 Xb_a3 s_a3 VSS VSS VDD VDD A3 sky130_fd_sc_hd__buf_2
 Xb_a4 s_a4 VSS VSS VDD VDD A4 sky130_fd_sc_hd__buf_2
@@ -44,7 +37,7 @@ Xrow PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 PBREF
 Xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLREF VSS rom_array
 
-* bitline precharge stand-in: one pfet 1/0.15 a bitline, off while PRE_N is high
+* bitline precharge, floating the bitlines while a wordline is up
 Xp0 BL0 PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp1 BL1 PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp2 BL2 PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -74,7 +67,7 @@ let vh = vddv*0.5
 let v10 = vddv*0.1
 let v90 = vddv*0.9
 
-* row 15 (first WLEN_D pulse)
+* row 15
 let d_wl15 = -1
 let d_wl15_off = -1
 let rise_wl15 = -1
@@ -83,26 +76,26 @@ meas tran d_wl15 trig v(WLEN_D) val=$&vh rise=1 targ v(WL15) val=$&vh rise=1
 meas tran d_wl15_off trig v(WLEN_D) val=$&vh fall=1 targ v(WL15) val=$&vh fall=1
 meas tran rise_wl15 trig v(WL15) val=$&v10 rise=1 targ v(WL15) val=$&v90 rise=1
 meas tran fall_wl15 trig v(WL15) val=$&v90 fall=1 targ v(WL15) val=$&v10 fall=1
-* stages of the row 15 path: predecode line PB3, row NAND2 output
+* predecode line and row NAND2 of row 15
 let d_pb = -1
 let rise_pb = -1
 let fall_wlb = -1
 meas tran d_pb trig v(WLEN_D) val=$&vh rise=1 targ v(PB3) val=$&vh rise=1
 meas tran rise_pb trig v(PB3) val=$&v10 rise=1 targ v(PB3) val=$&v90 rise=1
 meas tran fall_wlb trig v(xrow.WLB15) val=$&v90 fall=1 targ v(xrow.WLB15) val=$&v10 fall=1
-* row 0 (second pulse)
+* row 0
 let d_wl0 = -1
 let rise_wl0 = -1
 meas tran d_wl0 trig v(WLEN_D) val=$&vh rise=2 targ v(WL0) val=$&vh rise=1
 meas tran rise_wl0 trig v(WL0) val=$&v10 rise=1 targ v(WL0) val=$&v90 rise=1
-* reference row (third pulse)
+* reference row
 let d_wlref = -1
 let d_wlref_off = -1
 let rise_wlref = -1
 meas tran d_wlref trig v(WLEN_D) val=$&vh rise=3 targ v(WLREF) val=$&vh rise=1
 meas tran d_wlref_off trig v(WLEN_D) val=$&vh fall=3 targ v(WLREF) val=$&vh fall=1
 meas tran rise_wlref trig v(WLREF) val=$&v10 rise=1 targ v(WLREF) val=$&v90 rise=1
-* unselected wordlines: row 15's neighbours in PA (WL12) and PB (WL3), others
+* unselected wordlines, row 15's neighbours in PA and PB among them
 meas tran m15_12 max v(WL12) from=1n to=5n
 meas tran m15_14 max v(WL14) from=1n to=5n
 meas tran m15_3 max v(WL3) from=1n to=5n
@@ -110,6 +103,7 @@ meas tran m15_r max v(WLREF) from=1n to=10n
 meas tran m0_1 max v(WL1) from=6n to=10n
 meas tran m0_15 max v(WL15) from=6n to=15n
 meas tran mr_0 max v(WL0) from=11n to=15n
+* worst unselected wordline
 let wl_off_max = m15_12
 if m15_14 > wl_off_max
   let wl_off_max = m15_14
@@ -130,6 +124,7 @@ if mr_0 > wl_off_max
   let wl_off_max = mr_0
 end
 
+* missing measures
 if d_wl15 < 0
   let missing = missing + 1
 end
@@ -166,6 +161,7 @@ end
 if rise_wlref < 0
   let missing = missing + 1
 end
+* figures
 let skew_ref_ps = (d_wlref - d_wl15)*1e12
 let wl_delay_ps = d_wl15*1e12
 let wl_delay_off_ps = d_wl15_off*1e12

@@ -1,9 +1,4 @@
-* sa_load: the bitline load of one sense-amplifier input for the offset bench: SL as in
-* rom_colmux with its group of four bitlines as in rom_array (17 contacted drains each, cells
-* off), and SL's precharge device (rom_pre, as in rom_precharge; the bitlines are precharged
-* through the mux). Column 0 is selected; the other three float behind their mux devices in
-* the read, as in the macro. The bench feeds the precharge device from VPRE, its own SL level,
-* in place of VDD; gates, bulks and wells stay on VDD and VSS.
+* sa_load: SL of one sense amplifier as in the macro, column 0 selected, precharged from VPRE
 .subckt sa_load SL MUX_N0 MUX_N1 MUX_N2 MUX_N3 PRE_N VPRE VDD VSS
 * column mux of one group
 Xm0 BL0 SL MUX_N0 VDD rom_mux
@@ -12,9 +7,10 @@ Xm2 BL2 SL MUX_N2 VDD rom_mux
 Xm3 BL3 SL MUX_N3 VDD rom_mux
 * SL's precharge device, fed from the SL level
 Xpre SL PRE_N VPRE rom_pre
-* SL wire estimate, as in rom_colmux
+* sl wire estimate, as in rom_colmux
 Cw_SL SL VDD 1.6f  $ wire estimate: 16 um of met1 at 0.1 fF/um
-* bitline 0: 17 contacted drains, cells off, wire as in rom_array
+* bitline 0: 17 contacted drains, cells off, capacitor and wire as in rom_array
+Xcb0 BL0 VSS sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
 Xc0_0 BL0 VSS VSS rom_cell
 Xc0_1 BL0 VSS VSS rom_cell
 Xc0_2 BL0 VSS VSS rom_cell
@@ -32,8 +28,9 @@ Xc0_13 BL0 VSS VSS rom_cell
 Xc0_14 BL0 VSS VSS rom_cell
 Xc0_15 BL0 VSS VSS rom_cell
 Xc0_16 BL0 VSS VSS rom_cell
-Cw_BL0 BL0 VSS 1.7f  $ wire estimate: 17 um of met1 at 0.1 fF/um
-* bitline 1: 17 contacted drains, cells off, wire as in rom_array
+Cw_BL0 BL0 VSS 3.40f  $ wire estimate: 34 um of met1 at 0.1 fF/um
+* bitline 1: 17 contacted drains, cells off, capacitor and wire as in rom_array
+Xcb1 BL1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
 Xc1_0 BL1 VSS VSS rom_cell
 Xc1_1 BL1 VSS VSS rom_cell
 Xc1_2 BL1 VSS VSS rom_cell
@@ -51,8 +48,9 @@ Xc1_13 BL1 VSS VSS rom_cell
 Xc1_14 BL1 VSS VSS rom_cell
 Xc1_15 BL1 VSS VSS rom_cell
 Xc1_16 BL1 VSS VSS rom_cell
-Cw_BL1 BL1 VSS 1.7f  $ wire estimate: 17 um of met1 at 0.1 fF/um
-* bitline 2: 17 contacted drains, cells off, wire as in rom_array
+Cw_BL1 BL1 VSS 3.40f  $ wire estimate: 34 um of met1 at 0.1 fF/um
+* bitline 2: 17 contacted drains, cells off, capacitor and wire as in rom_array
+Xcb2 BL2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
 Xc2_0 BL2 VSS VSS rom_cell
 Xc2_1 BL2 VSS VSS rom_cell
 Xc2_2 BL2 VSS VSS rom_cell
@@ -70,8 +68,9 @@ Xc2_13 BL2 VSS VSS rom_cell
 Xc2_14 BL2 VSS VSS rom_cell
 Xc2_15 BL2 VSS VSS rom_cell
 Xc2_16 BL2 VSS VSS rom_cell
-Cw_BL2 BL2 VSS 1.7f  $ wire estimate: 17 um of met1 at 0.1 fF/um
-* bitline 3: 17 contacted drains, cells off, wire as in rom_array
+Cw_BL2 BL2 VSS 3.40f  $ wire estimate: 34 um of met1 at 0.1 fF/um
+* bitline 3: 17 contacted drains, cells off, capacitor and wire as in rom_array
+Xcb3 BL3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
 Xc3_0 BL3 VSS VSS rom_cell
 Xc3_1 BL3 VSS VSS rom_cell
 Xc3_2 BL3 VSS VSS rom_cell
@@ -89,5 +88,5 @@ Xc3_13 BL3 VSS VSS rom_cell
 Xc3_14 BL3 VSS VSS rom_cell
 Xc3_15 BL3 VSS VSS rom_cell
 Xc3_16 BL3 VSS VSS rom_cell
-Cw_BL3 BL3 VSS 1.7f  $ wire estimate: 17 um of met1 at 0.1 fF/um
+Cw_BL3 BL3 VSS 3.40f  $ wire estimate: 34 um of met1 at 0.1 fF/um
 .ends sa_load

@@ -1,27 +1,4 @@
-sa_offset: rom_sa input-referred offset on its real loads, SAE at 100 MHz
-* One rom_sa senses SL against RL as in the macro:
-*   SL floats on its load (benches/sa_load.spice: SL wire, SL's rom_pre, the group's four
-*     rom_mux and four bitlines of 17 contacted drains, column 0 selected, the other three
-*     floating behind their mux devices), with MUX_N from rom_colsel (A1 A0 = 00) and PRE_N
-*     from a kit buffer;
-*   RL floats on its dummy line (rom_refline), sampled by rom_rlpre from a rom_vref VREF.
-*   DOUT drives a kit dfxtp D pin and 5 fF. Clock, PRE_N and SAE come through kit buffers.
-* Input step: SL's precharge device is fed from VPRE, made by a second rom_vref from the
-* supply VDDS = VDD + delta/0.9, so each cycle SL is precharged to about VREF + delta while RL
-* is precharged to VREF; both float when PRE_N rises and SAE fires 1.5 ns later. The input
-* difference is V(SL) - V(RL) read just before SAE starts to rise (10% of VDD): the PRE_N and
-* MUX_N kicks of the lines are part of the signal, and the SA's own kickback (after SAE) is
-* part of the offset and shows in its mean.
-* A trial is a transient of two cycles at one delta; the decision of the second cycle is read
-* 3.2 ns after SAE, just before SAE falls. A binary search over delta (alterparam, reset) finds
-* the flip; the run keeps its mismatch sample throughout. Both ends of the range (+-60 mV) must
-* read 0 and 1. A DOUT that is not a logic level 3.2 ns after SAE (~20 regeneration time
-* constants at ss_cold) is a latch still metastable: that input is the flip itself, and is
-* taken only if it lies inside the bracket of the trials that read 0 and 1. A missing event
-* or any other failure prints no offset_mv.
-* Prints: offset_mv = V(SL) - V(RL) at SAE at the flip (mV), the mean of the last trial that
-* read 0 and the last that read 1 (9 halvings: to 0.23 mV; the integration step moves single
-* results by up to ~0.6 mV against a 5 ps step).
+sa_offset: rom_sa input-referred offset on its real lines, SAE at 100 MHz
 .include $ROOT/spice/rom_vref.spice
 .include $ROOT/spice/rom_refline.spice
 .include $ROOT/spice/rom_colsel.spice
@@ -48,7 +25,7 @@ Xbsae SAES VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
 Xvref VREF VDD VSS rom_vref
 Xrlp RL PRE_N VREF VDD rom_rlpre
 Xrl RL VDD VSS rom_refline
-* SL: bitline load, precharged from VPRE = VREF + delta
+* SL: bitline load, precharged from VPRE = VREF + delta, so SL - RL at SAE steps with delta
 Xvrs VPRE VDDS VSS rom_vref
 Xld SL MUX_N0 MUX_N1 MUX_N2 MUX_N3 PRE_N VPRE VDD VSS sa_load
 
@@ -80,8 +57,7 @@ while nstep < 11
   alterparam delta = $&d
   reset
   tran 200p 15.9n
-* values are read from the saved vectors (no meas output, one printed figure):
-* vddm: supply; ic: first point of the second SAE rise past 10% of VDD (after 11 ns)
+* ic: first point of the second SAE rise past 10% of VDD
   let vddm = v(vdd)[0]
   let th = 0.1*vddm
   let n11 = mean(time le 11e-9)*length(time)
@@ -102,7 +78,7 @@ while nstep < 11
   end
 * input difference just before SAE starts to rise
   let vd = v(sl)[ic - 1] - v(rl)[ic - 1]
-* decision 3.2 ns after SAE, just before SAE falls: the point at or after it must exist
+* decision 3.2 ns after SAE, just before SAE falls
   let tread = time[ic] + 3.2e-9
   let iq = mean(time lt tread)*length(time)
   if iq ge length(time)
@@ -110,9 +86,8 @@ while nstep < 11
     break
   end
   let vq = v(dout)[iq]
-* a decision is a logic level; a level between is a latch still metastable 3.2 ns after
-* SAE (~20 regeneration time constants at ss_cold): this input is the flip itself, which is
-* taken only inside the bracket of two trials that read 0 and 1
+* a level between logic levels 3.2 ns after SAE is a latch still metastable: that input is
+* the flip itself, taken only inside the bracket of trials that read 0 and 1
   let bit = -1
   if vq gt 0.8*vddm
     let bit = 1

@@ -1,10 +1,4 @@
-* rom_colmux: 4:1 column mux. SL[b] connects to BL[4b+s] through rom_mux (PMOS 1.0/0.15,
-* bulk VDD) with gate MUX_N[s]; bit b of the word is column 4b+s, so each sense amplifier
-* sits under its own group of four bitlines.
-* Wire estimate on each SL: the strap across its group of four columns (4 x 1.5 um pitch)
-* and the run to its sense amplifier (~10 um), 16 um of met1. The block has no VSS pin,
-* so the estimate is tied to VDD; with both supplies stiff the load on SL is the same.
-* rom_refline carries the same estimate (to VSS) on RL.
+* rom_colmux: 4:1 column mux, bit b is column 4b+s
 .subckt rom_colmux BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + SL0 SL1 SL2 SL3 MUX_N0 MUX_N1 MUX_N2 MUX_N3 VDD
 * bit 0
@@ -27,7 +21,7 @@ Xm12 BL12 SL3 MUX_N0 VDD rom_mux
 Xm13 BL13 SL3 MUX_N1 VDD rom_mux
 Xm14 BL14 SL3 MUX_N2 VDD rom_mux
 Xm15 BL15 SL3 MUX_N3 VDD rom_mux
-* wire estimates
+* wire estimates, tied to VDD because the block has no VSS pin
 Cw_SL0 SL0 VDD 1.6f  $ wire estimate: 16 um of met1 at 0.1 fF/um
 Cw_SL1 SL1 VDD 1.6f  $ wire estimate: 16 um of met1 at 0.1 fF/um
 Cw_SL2 SL2 VDD 1.6f  $ wire estimate: 16 um of met1 at 0.1 fF/um

@@ -1,40 +1,35 @@
-* rom_macro: wander-rom, 64 words x 4 bits, mask-programmed NOR ROM (hand-written SPICE).
-* Pins: CLK, CEN_N (active-low enable), A5..A0, REF (read the reference row), TRIM2..TRIM0
-* (replica code), DOUT3..DOUT0, VDD, VSS. A and CEN_N are sampled on the rising clock edge;
-* REF and TRIM pass through latches open while the macro precharges (clock low) and hold in a
-* read. DOUT changes only in an enabled read and holds otherwise.
-*
-* Start of a read: the enable register is a toggle flop (TQ flips on each enabled rising
-* edge); a latch open while the clock is low holds its last value TL; START = TQ xor TL rises a
-* flop clock-to-Q plus one gate after the edge, exactly like the address flops and their
-* predecode (design review R5), and falls when the clock falls and the latch takes TQ again.
 .subckt rom_macro CLK CEN_N A0 A1 A2 A3 A4 A5 REF TRIM0 TRIM1 TRIM2 DOUT0 DOUT1 DOUT2 DOUT3 VDD VSS
-* ---- registers: kit flops and latches ----
+* registers
 xfa0 CLK A0 VSS VSS VDD VDD AQ0 sky130_fd_sc_hd__dfxtp_1
 xfa1 CLK A1 VSS VSS VDD VDD AQ1 sky130_fd_sc_hd__dfxtp_1
 xfa2 CLK A2 VSS VSS VDD VDD AQ2 sky130_fd_sc_hd__dfxtp_1
 xfa3 CLK A3 VSS VSS VDD VDD AQ3 sky130_fd_sc_hd__dfxtp_1
 xfa4 CLK A4 VSS VSS VDD VDD AQ4 sky130_fd_sc_hd__dfxtp_1
 xfa5 CLK A5 VSS VSS VDD VDD AQ5 sky130_fd_sc_hd__dfxtp_1
+* enable toggle: start = tq xor tl rises one gate after the address flops
 xen CEN_N VSS VSS VDD VDD EN sky130_fd_sc_hd__inv_1
 xtd TQ EN VSS VSS VDD VDD TD sky130_fd_sc_hd__xor2_1
 xftq CLK TD VSS VSS VDD VDD TQ sky130_fd_sc_hd__dfxtp_1
 xltl TQ CLK VSS VSS VDD VDD TL sky130_fd_sc_hd__dlxtn_1
 xst TQ TL VSS VSS VDD VDD START sky130_fd_sc_hd__xor2_1
+* ref and trim latches, open in precharge
 xlref REF PRE_N VSS VSS VDD VDD REFL sky130_fd_sc_hd__dlxtn_1
 xlt0 TRIM0 PRE_N VSS VSS VDD VDD TRL0 sky130_fd_sc_hd__dlxtn_1
 xlt1 TRIM1 PRE_N VSS VSS VDD VDD TRL1 sky130_fd_sc_hd__dlxtn_1
 xlt2 TRIM2 PRE_N VSS VSS VDD VDD TRL2 sky130_fd_sc_hd__dlxtn_1
-* ---- timing path ----
-xtdec TRL0 TRL1 TRL2 GA GB GC GD GE GF VDD VSS rom_trimdec
-xtim START GA GB GC GD GE GF PRE_N WLEN_D SAE RBL VDD VSS rom_timing
-* ---- rows ----
-xpd AQ2 AQ3 AQ4 AQ5 REFL WLEN_D PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 PBREF VDD VSS rom_predec
-xrd PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 PBREF
+* timing path
+xtdec TRL0 TRL1 TRL2 EN0 EN1 EN2 EN3 EN4 EN5 EN6 VDD VSS rom_trimdec
+* done is called trip at this level: the word done ends a loop in ngspice control blocks
+xtim START EN0 EN1 EN2 EN3 EN4 EN5 EN6 PRE_N TRIP WDC SAE RBL VDD VSS rom_timing
+
+* rows
+xpd AQ2 AQ3 AQ4 AQ5 REFL WDC TRIP PA0 PA1 PA2 PA3 PAR PB0 PB1 PB2 PB3 PBREF VDD VSS rom_predec
+xrd PA0 PA1 PA2 PA3 PAR PB0 PB1 PB2 PB3 PBREF
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLREF VDD VSS rom_rowdec
 xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLREF VSS rom_array
-* ---- columns and sensing ----
+
+* columns and sensing
 xcs AQ0 AQ1 PRE_N MUX_N0 MUX_N1 MUX_N2 MUX_N3 VDD VSS rom_colsel
 xcm BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + SL0 SL1 SL2 SL3 MUX_N0 MUX_N1 MUX_N2 MUX_N3 VDD rom_colmux

@@ -1,20 +1,4 @@
-* cosim_check: both d_cosim models load and run, with their vector bit order
-* Run from the project root after `make logic-cosim` (no transistors, no .lib):
-*   ngspice -b tb/cosim_check.sp
-* A 100 MHz analog clock (100 ps edges) through adc_bridge drives macro_drv
-* (tester, user) and rom_trim.  A stand-in for the macro samples A[0], TRIM at
-* the rising edge and drives DOUT 1.5 ns later: the reference word of A[0]
-* (even 1010, odd 0101) when TRIM[2] or TRIM[1] is set (TRIM >= 2), else 0000.
-* The search must stop at code 2 with trim_code 3; a reversed A, TRIM or DOUT
-* vector ends elsewhere (trim_fail 1, or trim_code 2 for a reversed TRIM).
-* Expected: meas_missing 0, ready 1, trim_code 3, trim_fail 0, train_done 1,
-* search_cycles 60 (falling edges from the release of rst_n to ready:
-* 32 of wait, the last one setting REF, 9 for each code 0..2 tried (8 reads,
-* 1 gap), and the decision: 32 + 27 + 1),
-* train_cycles 67 (66 train cycles + the edge that sees ready),
-* first_read_cycles 2, m_a_end 63.  `make logic-cosim-check` compares them.
-* Each d_cosim instance has its own irreversible= value: two instances with
-* the same value (the default 1) crash ngspice 45 at start.
+* cosim check of the two d_cosim models
 
 .param vdd=1.8 tper=10n
 
@@ -22,21 +6,23 @@ vclk clk_a 0 pulse(0 {vdd} 5n 100p 100p {tper/2-100p} {tper})
 aclk [clk_a] [clk] adc_clk
 .model adc_clk adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
-* tester and user: in {clk ready}, out {rst_n cen_n addr[5:0] trim_force trim_in[2:0] train_done}
+* tester and user
+* Each d_cosim instance needs its own irreversible= value, because a shared one crashes ngspice 45.
 adrv [clk ready]
 + [rst_n cen_n addr5 addr4 addr3 addr2 addr1 addr0 trim_force
 +  trim_in2 trim_in1 trim_in0 train_done] drv_model
 .model drv_model d_cosim simulation="build/cosim/macro_drv_cosim.so" delay=10p irreversible=1
 
-* rom_trim: in {clk rst_n cen_n trim_force addr[5:0] trim_in[2:0] dout[3:0]},
-* out {m_a[5:0] m_cen_n m_ref m_trim[2:0] ready trim_code[2:0] trim_fail}
+* rom_trim
 atrim [clk rst_n cen_n trim_force addr5 addr4 addr3 addr2 addr1 addr0
 +  trim_in2 trim_in1 trim_in0 dout3 dout2 dout1 dout0]
 + [a5 a4 a3 a2 a1 a0 cen_n_m ref trim2 trim1 trim0
 +  ready trim_code2 trim_code1 trim_code0 trim_fail] trim_model
 .model trim_model d_cosim simulation="build/cosim/rom_trim_cosim.so" delay=10p irreversible=2
 
-* stand-in macro: A[0] and TRIM >= 2 sampled at CLK rise, DOUT 1.5 ns later
+* stand-in macro
+* It reads the reference word of A[0] when TRIM >= 2, so a reversed vector ends the search at
+* another code.
 aok [trim2 trim1] ok d_or1
 .model d_or1 d_or rise_delay=10p fall_delay=10p
 aq0 a0 clk nul nul q0 qb0 dff1
@@ -50,7 +36,7 @@ ad1 [qb0 qok] dout1 and1
 ad0 [q0 qok] dout0 and1
 .model and1 d_and rise_delay=10p fall_delay=10p
 
-* to analog, for the measurements
+* to analog
 abr [ready trim_code2 trim_code1 trim_code0 trim_fail train_done rst_n cen_n_m
 +    a5 a4 a3 a2 a1 a0]
 +   [v_ready v_tc2 v_tc1 v_tc0 v_fail v_done v_rst v_cen v_a5 v_a4 v_a3 v_a2 v_a1 v_a0] dac1
@@ -63,7 +49,7 @@ save v_ready v_tc2 v_tc1 v_tc0 v_fail v_done v_rst v_cen v_a5 v_a4 v_a3 v_a2 v_a
 tran 20p 2u
 let tper = 10n
 let h = 0.9
-* events; a failed meas keeps the -1 set before it
+* events, a failed meas keeping its -1
 let t_rst = -1
 let t_ready = -1
 let t_done = -1
@@ -75,8 +61,8 @@ if t_ready gt 0
 end
 meas tran t_done when v(v_done)=0.9 rise=1
 let meas_missing = (t_rst lt 0) + (t_ready lt 0) + (t_done lt 0) + (t_cen0 lt 0)
-* final state, 10 ns before the end (f_ names: a digital node of the same
-* name would shadow the vector)
+* final state
+* The figures are named f_ here, because a digital node of the same name would shadow them.
 meas tran b_ready find v(v_ready) at=1.99u
 meas tran b_tc2 find v(v_tc2) at=1.99u
 meas tran b_tc1 find v(v_tc1) at=1.99u
@@ -94,9 +80,7 @@ let f_trim_code = 4 * (b_tc2 gt h) + 2 * (b_tc1 gt h) + (b_tc0 gt h)
 let f_trim_fail = (b_fail gt h)
 let f_train_done = (b_done gt h)
 let m_a_end = 32 * (b_a5 gt h) + 16 * (b_a4 gt h) + 8 * (b_a3 gt h) + 4 * (b_a2 gt h) + 2 * (b_a1 gt h) + (b_a0 gt h)
-* clock cycles from the release of rst_n to ready (both launched 10 ps
-* after a falling edge), from ready to train_done, and from ready to the
-* first user read on the macro pins (driver sees ready, rom_trim passes it)
+* cycles of search, train and first read
 let search_cycles = floor((t_ready - t_rst) / tper + 0.5)
 let train_cycles = floor((t_done - t_ready) / tper + 0.5)
 let first_read_cycles = floor((t_cen0 - t_ready) / tper + 0.5)

@@ -1,17 +1,3 @@
-// macro_drv: tester and user of the macro bench (bench code, not product).
-//
-// Launches everything on the falling clock edge.  No reset input: it starts
-// from its initial values (d_cosim outputs start at 0 as well).
-//   falling edges 1..8   rst_n = 0 (it rises from the 8th, so rom_trim sees
-//                        rst_n low at 8 falling edges); cen_n = 1,
-//                        trim_force = 0, trim_in = 0 throughout
-//   wait                 until ready is seen high at a falling edge
-//   train, 66 cycles     from that edge: words 0..63 in address order, one a
-//                        cycle with cen_n = 0; after word 21 and after word
-//                        42 one disabled cycle (cen_n = 1, addr = the
-//                        complement of the last word: 42, then 21)
-//   then                 cen_n = 1, train_done = 1, addr holds 63
-
 module macro_drv (
     input  logic       clk,
     input  logic       ready,
@@ -27,12 +13,14 @@ module macro_drv (
   logic [6:0] step;    // train cycle 0..66
   logic [5:0] word;    // next word to read
 
+  // no reset input, so start from initial values as the d_cosim outputs do
   initial begin
     rst_n = 1'b0; cen_n = 1'b1; addr = 6'd0; trim_force = 1'b0;
     trim_in = 3'd0; train_done = 1'b0;
     n_rst = 3'd0; step = 7'd0; word = 6'd0;
   end
 
+  // eight edges of reset, then once ready 64 words in order with two disabled cycles
   always @(negedge clk) begin
     if (!rst_n) begin
       n_rst <= n_rst + 3'd1;

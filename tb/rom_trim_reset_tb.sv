@@ -1,12 +1,3 @@
-// rom_trim_reset_tb: no unknown output after reset.
-//
-// Power-up: every input (dout too) is x and the clock stands still; rst_n
-// falls.  The outputs are checked right away (asynchronous reset), then for
-// 4 clock cycles with rst_n low and the inputs still x, then for 160 cycles
-// after the release with the inputs random each cycle (the search runs on
-// random DOUT).  The count is of output bits that were x or z at any check.
-// Prints one figure: reset_unknowns.
-
 `timescale 1ns / 1ps
 
 module rom_trim_reset_tb;
@@ -42,6 +33,7 @@ module rom_trim_reset_tb;
     n_checks++;
   endtask
 
+  // power-up with every input x, then random inputs after the release
   initial begin
     #3 rst_n = 1'b0;              // clock still x
     #1 check();

@@ -1,28 +1,3 @@
-// rom_trim_tb: self-checking Icarus bench of rom_trim against a behavioural
-// stand-in for rom_macro.
-//
-// The stand-in samples A, CEN_N, REF, TRIM at the rising edge (the macro's
-// flops; its REF/TRIM latches close there), drives DOUT to x 1 ns later and
-// to the read's data 4 ns later (valid within 5 ns), and holds DOUT in a
-// disabled cycle.  A reference read returns the reference word (s even
-// 4'b1010, s odd 4'b0101) only when TRIM >= P, else 4'b1111 (a stored 0 that
-// did not discharge).  One read can be made wrong by hand (glitch_code,
-// glitch_n: the n-th reference read at that code).  User reads return
-// A[3:0] ^ 4'b0110.
-//
-// Checked in every case: trim_code and trim_fail; ready on falling edge
-// 42 + 9*cstop after the release of rst_n (32 cycles of wait, one set-up
-// edge, 8 reads + one gap per code, the decision); 8 reference reads at each
-// code 0..cstop and none at others, in word order 0,1,2,3,0,1,2,3, A[5:2] = 0,
-// TRIM equal to the code and unchanged since the previous rising edge; no
-// user read and no reference read outside the search; the first read after
-// 32 cycles; trim_code = 0 before ready; macro pins changing only while clk
-// is low; no x/z output after reset; after ready, A, CEN_N, REF, TRIM equal
-// to the user inputs of the previous falling edge (TRIM = trim_force ?
-// trim_in : trim_code).  The user inputs are random during the search.
-//
-// Ends with 'N passed, N failed'; exit code 1 on any failure.
-
 `timescale 1ns / 1ps
 
 module rom_trim_tb;
@@ -48,7 +23,9 @@ module rom_trim_tb;
     .m_a, .m_cen_n, .m_ref, .m_trim, .ready, .trim_code, .trim_fail
   );
 
-  // ---- stand-in macro ------------------------------------------------
+  // stand-in macro
+  // DOUT goes unknown 1 ns after the rising edge and valid 4 ns after it, and a user read
+  // returns A[3:0] ^ 4'b0110.
   int         p_thr = 0;        // reference reads right when TRIM >= p_thr
   int         glitch_code = -1; // code with one wrong reference read
   int         glitch_n = -1;    // which reference read (0..7) at that code
@@ -119,7 +96,7 @@ module rom_trim_tb;
 
   // no unknown output, trim_code 0 before the end of the search
   always @(posedge clk) if (monitor_on) begin
-    // reduction XOR: Icarus 13 gets if ($isunknown({wire, ...})) wrong
+    // Icarus 13 gets $isunknown of a concatenation wrong in an if, so test a reduction XOR.
     if ((^{m_a, m_cen_n, m_ref, m_trim, ready, trim_code, trim_fail}) === 1'bx)
       note($sformatf("x/z on an output: %b %b %b %b %b %b %b", m_a, m_cen_n, m_ref,
                      m_trim, ready, trim_code, trim_fail));
@@ -127,13 +104,11 @@ module rom_trim_tb;
       note("trim_code/trim_fail set before ready");
   end
 
-  // ---- cases ---------------------------------------------------------
+  // cases
   int n_pass = 0, n_fail = 0;
 
-  // force_mode: 0 user inputs random during the search, trim_force = 0 after;
-  //             1 trim_force = 1, trim_in = 5 through reset and search,
-  //               held for 8 cycles after ready, then released
-  // cen_mode:   0 cen_n = 0 after ready; 1 cen_n = 1 in some cycles
+  // force_mode 1 holds trim_force with trim_in = 5 until 8 cycles after ready, and cen_mode 1
+  // disables some reads after ready.
   task automatic run_case(input string name, input int p, input int g_code,
                           input int g_n, input int force_mode, input int cen_mode,
                           input int exp_code, input bit exp_fail);
@@ -169,6 +144,7 @@ module rom_trim_tb;
     ready_fall = fall_n;
     cstop = exp_fail ? 7 : exp_code - 1;
     if (timeout) note("no ready");
+    // 32 wait edges, one set-up edge, nine slots a code and the decision
     if (ready_fall != 42 + 9 * cstop)
       note($sformatf("ready on falling edge %0d, expected %0d", ready_fall, 42 + 9 * cstop));
     if (first_ref_rise != 33)

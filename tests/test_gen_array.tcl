@@ -1,37 +1,11 @@
-# test_gen_array.tcl: tests of rom/gen_array.tcl (the array generator).
-# Run from the project root: tclsh tests/test_gen_array.tcl
-# Ends with "N passed, M failed"; exits 1 if any check failed.
-#
-# - test_code.txt, all_ones.txt and an all-zeros code (written to a temporary folder):
-#   every bitline carries 17 contacted drains, every wordline 17 gates (16 cells + edge);
-# - stored bits land where the addressing rule says (known answers typed in below, for
-#   words of test_code.txt, and for the reference row);
-# - the expected-data file has 64 lines "word bits";
-# - each tests/cases/bad_*.txt fails with exit 1 and a message naming the line given in its
-#   second line ("# expect: line N"); a missing file, a folder, and a bad argument count fail.
-# The drain counter itself is first run on a small netlist with a known answer.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set gen rom/gen_array.tcl
 set tclsh [info nameofexecutable]
-set tmp [file join /tmp "test_gen_array.[pid]"]
-file mkdir $tmp
+source tests/testlib.tcl
+set tmp [scratch test_gen_array]
 
-set npass 0
-set nfail 0
-proc check {name ok {detail ""}} {
-    global npass nfail
-    if {$ok} {
-        incr npass
-        puts "PASS $name"
-    } else {
-        incr nfail
-        puts "FAIL $name $detail"
-    }
-}
-
-# run the generator; returns {exitcode stderr}
+# exit code and messages of one generator run
 proc run_gen {args} {
     global tclsh gen
     set rc [catch {exec $tclsh $gen {*}$args 2>@1} out opts]
@@ -43,12 +17,13 @@ proc run_gen {args} {
     return [list $code $out]
 }
 
-# parse a rom_array netlist: dict of instances "name -> {cell n1 n2 n3}" inside .subckt rom_array
+# instances of rom_array as name -> {cell BL WL VSS}
 proc parse_array {fname} {
     set fh [open $fname r]
     set text [read $fh]
     close $fh
     set inst {}
+    set ::caps {}
     set in 0
     foreach line [split $text "\n"] {
         set line [string trim $line]
@@ -56,13 +31,18 @@ proc parse_array {fname} {
         if {[string match ".ends*" $line]} { set in 0; continue }
         if {!$in || ![string match -nocase "x*" $line]} continue
         set f [regexp -all -inline {\S+} $line]
+        # bitline capacitors go to ::caps
+        if {[lindex $f 3] eq "sky130_fd_pr__cap_mim_m3_1" && [llength $f] == 6} {
+            lappend ::caps [lindex $f 1]
+            continue
+        }
         if {[llength $f] != 5} { error "bad instance line: $line" }
         dict set inst [lindex $f 0] [list [lindex $f 4] [lindex $f 1] [lindex $f 2] [lindex $f 3]]
     }
     return $inst
 }
 
-# contacted drains per bitline: rom_cell instances whose BL pin is on BLk
+# contacted drains per bitline
 proc drains {inst} {
     set n {}
     for {set c 0} {$c < 16} {incr c} { dict set n "BL$c" 0 }
@@ -73,7 +53,7 @@ proc drains {inst} {
     return $n
 }
 
-# gates per wordline: any cell whose WL pin is on the line
+# gates per wordline
 proc gates {inst} {
     set n {}
     dict for {name v} $inst {
@@ -83,7 +63,7 @@ proc gates {inst} {
     return $n
 }
 
-# cell at (bitline, wordline): the cell name, or "none" / "many"
+# cell at a bitline and wordline, or none or many
 proc cell_at {inst bl wl} {
     set found {}
     dict for {name v} $inst {
@@ -95,7 +75,7 @@ proc cell_at {inst bl wl} {
     return [lindex $found 0]
 }
 
-# ---- the counter on a netlist with a known answer: BL0 3 drains (one dummy), BL1 1, rest 0
+# drain counter on a known netlist
 set fh [open $tmp/known.spice w]
 puts $fh ".subckt rom_array BL0 BL1 WL0 WLREF VSS
 Xa BL0 WL0 VSS rom_cell
@@ -115,13 +95,13 @@ check "counter: garbled instance line fails" [catch {
     parse_array $tmp/garbled.spice
 }]
 
-# ---- all-zeros code, written here
+# all-zeros code
 set fh [open $tmp/all_zeros.txt w]
 puts $fh "# every word 0000"
 for {set w 0} {$w < 64} {incr w} { puts $fh 0000 }
 close $fh
 
-# ---- good codes: drains and gates
+# drains and gates of good codes
 foreach code [list tests/cases/test_code.txt tests/cases/all_ones.txt $tmp/all_zeros.txt] {
     set tag [file tail $code]
     lassign [run_gen $code $tmp/$tag.spice $tmp/$tag.exp] rc out
@@ -139,20 +119,22 @@ foreach code [list tests/cases/test_code.txt tests/cases/all_ones.txt $tmp/all_z
     }
     if {![dict exists $g WLREF] || [dict get $g WLREF] != 17} { lappend bad WLREF }
     check "$tag: 17 gates on each wordline and WLREF" [expr {[llength $bad] == 0}] $bad
+    set want {}
+    for {set c 0} {$c < 16} {incr c} { lappend want BL$c }
+    check "$tag: one capacitor on each bitline" [expr {[lsort $::caps] eq [lsort $want]}] $::caps
     set fh [open $tmp/$tag.spice r]
     set head [split [read $fh] "\n"]
     close $fh
-    check "$tag: header says generated, with the command" \
-        [expr {[string match "*GENERATED*" [join [lrange $head 0 3]]] &&
-               [string match "*tclsh rom/gen_array.tcl $code*" [join [lrange $head 0 3]]]}]
+    check "$tag: first line says generated from the code file" \
+        [expr {[lindex $head 0] eq "* generated by rom/gen_array.tcl from $code"}] [lindex $head 0]
     set fh [open $tmp/$tag.exp r]
     set exp [split [string trim [read $fh]] "\n"]
     close $fh
     check "$tag: expected file has 64 lines" [expr {[llength $exp] == 64}] "got [llength $exp]"
 }
 
-# ---- stored bits of test_code.txt where the addressing rule puts them (typed-in answers)
-# word w: row w>>2, s = w&3; bit b in column 4b+s; 0 = rom_cell, 1 = rom_cell_nc
+# stored bits of test_code.txt, typed-in answers
+# word w is on row w >> 2, bit b in column 4b + (w & 3), a stored 0 on rom_cell
 set inst [parse_array $tmp/test_code.txt.spice]
 set known {
     1  0101
@@ -172,7 +154,7 @@ foreach {w bits} $known {
         check "test_code word $w bit $b at row $r column $c is $want" [expr {$got eq $want}] "got $got"
     }
 }
-# the all-0 column 0 has no dummy, the all-1 column 9 has 17, the single-1 column 5 has 1
+# dummies of the all-0, all-1 and single-1 columns
 proc dummies {inst bl} {
     set n 0
     dict for {name v} $inst {
@@ -185,7 +167,7 @@ foreach {bl want} {BL0 0 BL9 17 BL5 1} {
     set got [dummies $inst $bl]
     check "test_code: $bl has $want dummies" [expr {$got == $want}] "got $got"
 }
-# reference row: cell (b,s) stores (b+s) mod 2; words 1010 0101 1010 0101 (bit3..bit0)
+# reference row
 set refwords {1010 0101 1010 0101}
 set bad {}
 for {set s 0} {$s < 4} {incr s} {
@@ -204,7 +186,7 @@ close $fh
 check "expected file: word 33 line" [expr {[lindex $exp 33] eq "33 0111"}] "got '[lindex $exp 33]'"
 check "expected file: word 0 line" [expr {[lindex $exp 0] eq "0 0000"}] "got '[lindex $exp 0]'"
 
-# ---- bad codes: exit 1, the message names the file and the line of "# expect: line N"
+# bad codes fail at the line their second line names
 set bads [lsort [glob -nocomplain tests/cases/bad_*.txt]]
 check "bad code files exist" [expr {[llength $bads] >= 5}] "found [llength $bads]"
 foreach f $bads {
@@ -231,5 +213,4 @@ lassign [run_gen tests/cases/test_code.txt] rc out
 check "one argument: exit 1 with usage" [expr {$rc == 1 && [string match "*usage*" $out]}] "rc $rc: $out"
 
 file delete -force $tmp
-puts "$npass passed, $nfail failed"
-exit [expr {$nfail ? 1 : 0}]
+finish

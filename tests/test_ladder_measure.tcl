@@ -1,17 +1,12 @@
 #!/usr/bin/env tclsh
-# Tests of the ladder bench's measurement block (benches/ladder_measure.ctl) on a stand-in with
-# known waveforms: in cycle n (clock at 5 ns + n x 10 ns) the replica wordlines cross VDD/2 at
-# +0.25 ns, the data wordline at +0.45 ns (falling at +0.85 ns), RBL at +0.6 ns and SAE at
-# +1.05 ns; SL0 and SL2 sit a chosen swing below VDD. Expected: skew 200 ps, replica time
-# 350 ps, tL 450 ps, residual 250 ps, SAE 200 ps after the wordline falls, and the swing steps
-# of the chosen swings. Ends with 'N passed, N failed'.
 set here [file dirname [file normalize [info script]]]
 source [file join $here testlib.tcl]
 set root [file dirname $here]
 set ctl [file join $root benches ladder_measure.ctl]
 set tmp [scratch ladder_measure_test]
 
-# swings: mV for codes 0..7 (cycles 12..19)
+# stand-in with edges at fixed times in each cycle, and SL0 and SL2 a given swing in mV below
+# VDD for codes 0 to 7 in cycles 12 to 19
 proc run {name swings {sae 1}} {
     global ctl tmp
     set dir [file join $tmp $name]
@@ -30,10 +25,13 @@ proc run {name swings {sae 1}} {
     if {$sae} { puts $f "VSAE SAE 0 PULSE(0 1.8 6n 100p 100p 3n 10n)" } else { puts $f "VSAE SAE 0 DC 0" }
     puts $f "VWL WLREF 0 PULSE(0 1.8 5.4n 100p 100p 0.3n 10n)"
     puts $f "VRBL RBL 0 PULSE(1.8 0 5.5n 200p 100p 2n 10n)"
+    puts $f "VTRIP TRIP 0 PULSE(0 1.8 5.7n 100p 100p 3n 10n)"
+    foreach b {0 2 7 8 10 13 15} { puts $f "VBL$b BL$b 0 DC 1.8" }
+    puts $f "VBL5 BL5 0 PULSE(1.8 -0.1 5.5n 100p 100p 0.3n 10n)"
     puts $f "VS0 SL0 0 PWL($pwl)\nVS2 SL2 0 PWL($pwl)"
     puts $f "xtim tim\n.ends standin"
     puts $f ".subckt tim"
-    foreach g {A C D E} { puts $f "VR$g RWL$g 0 PULSE(0 1.8 5.2n 100p 100p 3n 10n)" }
+    foreach g {0 1 2 3 4} { puts $f "VR$g RL$g 0 PULSE(0 1.8 5.2n 100p 100p 3n 10n)" }
     puts $f ".ends tim\nxrom standin"
     puts $f ".include $ctl\n.end"
     close $f
@@ -47,19 +45,24 @@ proc run {name swings {sae 1}} {
     return $figs
 }
 
+# known waveforms
 set base {100 150 225 337.5 506.25 759.375 1139.06 1708.6}
 set figs [run base $base]
-check "all figures printed" {[dict size $figs] == 50}
-if {[dict size $figs] == 50} {
+check "all figures printed" {[dict size $figs] == 74}
+if {[dict size $figs] == 74} {
     check "swing code 3 = 337.5 mV" {[near [dict get $figs swing_mv_c3] 337.5 0.5]}
     check "steps 1.5" {[near [dict get $figs k_c0] 1.5 0.01] && [near [dict get $figs k_c5] 1.5 0.01]}
-    check "skew 200 ps" {[near [dict get $figs skew_ps_c4] 200 2]}
-    check "replica time 350 ps" {[near [dict get $figs trep_ps_c4] 350 2]}
-    check "tL 450 ps" {[near [dict get $figs tl_ps_c4] 450 2]}
-    check "residual 250 ps" {[near [dict get $figs resid_ps_c4] 250 2]}
-    check "SAE 200 ps after the wordline falls" {[near [dict get $figs sae_after_wl_off_ps] 200 2]}
+    check "start skew 200 ps" {[near [dict get $figs start_skew_ps_c4] 200 2]}
+    check "data window 400 ps" {[near [dict get $figs data_window_ps_c4] 400 2]}
+    check "replica window 500 ps" {[near [dict get $figs replica_window_ps_c4] 500 2]}
+    check "residual -0.2" {[near [dict get $figs residual_c4] -0.2 0.01] && [near [dict get $figs residual_max] -0.2 0.01]}
+    check "trip to fall 100 ps" {[near [dict get $figs trip_to_fall_max_ps] 100 2]}
+    check "SAE 160 ps after the wordline is off" {[near [dict get $figs sae_after_wl_off_min_ps] 160 2]}
+    check "slope 4.27 mV/ps at code 7" {[near [dict get $figs slope_max_mv_ps] 4.27 0.02]}
+    check "lowest bitline -100 mV" {[near [dict get $figs bl_lowest_mv] -100 1]}
+    check "lowest replica bitline 0 mV" {[near [dict get $figs rbl_lowest_mv] 0 1]}
 }
-# one step of 2.0 among 1.5s, early and late in the landing codes, and a 3.0 step outside them
+# one step of 2.0 among steps of 1.5, early and late
 foreach {name sw} {
     early {100 150 225 450 675 1012.5 1518.75 4556.25}
     late  {100 150 225 337.5 506.25 1012.5 1518.75 4556.25}
@@ -68,7 +71,7 @@ foreach {name sw} {
     check "$name: landing max 2.0" {[dict exists $figs k_landing_max] && [near [dict get $figs k_landing_max] 2.0 0.01]}
     check "$name: landing min 1.5" {[dict exists $figs k_landing_min] && [near [dict get $figs k_landing_min] 1.5 0.01]}
 }
-# no sense enable at all (a missing input): no swing and no step may be printed
+# no sense enable
 set figs [run nosae $base 0]
 check "no SAE: no swing, no step" {![dict exists $figs swing_mv_c3] && ![dict exists $figs k_landing_min]}
 file delete -force $tmp

@@ -1,17 +1,10 @@
 #!/usr/bin/env tclsh
-# Tests of the macro bench's measurement block (benches/macro_measure.ctl) together with
-# benches/macro_post.tcl, on a stand-in with known waveforms instead of the macro: the word read
-# in cycle k is k mod 64, DOUT1:0 carry its two low bits (DOUT0 starts 1.5 ns after the clock edge starts,
-# both with 100 ps edges: access 1.50 ns, 50 % to 50 %), DOUT3:2 stay 0; stored-0 lines sit 250 mV below
-# VDD at SAE and RL at 1.62 V (signal 70 mV); the supply draws 100 uA (1.8 pJ a cycle).
-# Ends with 'N passed, N failed'.
 set here [file dirname [file normalize [info script]]]
 source [file join $here testlib.tcl]
 set root [file dirname $here]
 set ctl [file join $root benches macro_measure.ctl]
 set post [file join $root benches macro_post.tcl]
 set tmp [scratch macro_measure_test]
-
 
 # pulse for bit i of the cycle count k (cycle k starts at 105 ns + 10k ns), shifted by dt
 proc bitpulse {i dt lo hi} {
@@ -20,6 +13,8 @@ proc bitpulse {i dt lo hi} {
     return "PULSE($lo $hi ${d}n 100p 100p [expr {$half - 0.1}]n [expr {2 * $half}]n)"
 }
 
+# stand-in macro reading word k mod 64 in cycle k, DOUT0 1.5 ns after the clock, stored-0 lines
+# 250 mV below VDD at SAE, RL at 1.62 V and 100 uA from the supply
 proc deck {dir {dout1_dt 1.2} {ready 1}} {
     global ctl
     set f [open [file join $dir t.sp] w]
@@ -65,6 +60,7 @@ proc run {dir args} {
     return [list $rc $prc $figs]
 }
 
+# known waveforms
 lassign [run $tmp/good] rc prc figs
 check "known waveforms: ngspice and post run" {$rc == 0 && $prc == 0}
 if {$prc == 0} {
@@ -74,10 +70,10 @@ if {$prc == 0} {
     check "swing 250 mV" {[near [dict get $figs swing0_min_mv] 250 1] && [near [dict get $figs swing0_max_mv] 250 1]}
     check "signal 70 mV" {[near [dict get $figs signal_mv] 70 1]}
 }
-# DOUT1 late by a cycle: the sampled bit is the last word's
+# DOUT1 late by a cycle
 lassign [run $tmp/late 10.2] rc prc figs
 check "a late DOUT bit is counted as errors" {$prc == 0 && [dict get $figs bit_errors] >= 32}
-# no ready: the search never ended, the block stops and nothing is measured
+# search that never ends
 lassign [run $tmp/noready 1.2 0] rc prc figs
 check "no ready: no figures" {$prc != 0}
 file delete -force $tmp

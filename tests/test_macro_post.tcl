@@ -1,15 +1,12 @@
 #!/usr/bin/env tclsh
-# Tests of benches/macro_post.tcl, the macro bench's measurement code, on synthetic cycle
-# samples with known answers. Ends with 'N passed, N failed'.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set post [file join $root benches macro_post.tcl]
 source $post
-
-source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+source [file join $here testlib.tcl]
 proc rel_near {a b {tol 1e-6}} { expr {abs($a - $b) <= $tol * max(1.0, abs($b))} }
 
-# a code: word w stores bits (w*5+3) mod 16 (bit 3 first)
+# word w stores (5w + 3) mod 16
 proc code_bits {w} { format %04b [expr {($w * 5 + 3) % 16}] }
 set words {}
 for {set w 0} {$w < 64} {incr w} { dict set words $w [code_bits $w] }
@@ -17,7 +14,7 @@ for {set w 0} {$w < 64} {incr w} { dict set words $w [code_bits $w] }
 set cols {c_t c_a c_cen c_ref c_q0 c_q1 c_q2 c_q3 c_mv c_tq c_tsae c_twl
           c_sl0 c_sl1 c_sl2 c_sl3 c_rl0 c_rl1 c_rl2 c_rl3 c_vdd c_e}
 
-# one enabled read of word w, correct, with stored-0 swing sw (V) and access tq (s)
+# a correct read of word w
 proc read_row {w {sw 0.25} {tq 1.5e-9} {e 1.0e-12}} {
     set bits [code_bits $w]
     set r [dict create c_t [expr {$w * 1e-8}] c_a $w c_cen 0 c_ref 0 c_mv 1.8 c_tq $tq \
@@ -47,25 +44,25 @@ proc train {} {
     return $rows
 }
 
-# 1. a clean train: known figures
+# clean train
 set res [analyse [train] $words 0]
 check "clean: no bit errors" {[dict get $res bit_errors] == 0}
 check "clean: access 1.5 ns" {[rel_near [dict get $res access_ns] 1.5]}
 check "clean: swing 250 mV" {[rel_near [dict get $res swing0_min_mv] 250] && [rel_near [dict get $res swing0_max_mv] 250]}
-# signal: stored 0: RL - SL = 1.62 - 1.55 = 70 mV; stored 1: 1.8 - 1.62 = 180 mV
+# a stored 0 gives 1.62 - 1.55 V, a stored 1 gives 1.8 - 1.62 V
 check "clean: signal 70 mV" {[rel_near [dict get $res signal_mv] 70]}
-# energy: 66 cycles of 1 pJ over 64 reads
+# 66 cycles of 1 pJ over 64 reads
 check "clean: energy per read" {[rel_near [dict get $res energy_pj] [expr {66.0 / 64}]]}
 check "clean: 64 reads, 2 disabled" {[dict get $res reads] == 64 && [dict get $res disabled] == 2}
 
-# 2. one wrong bit
+# one wrong bit
 set rows [train]
 set r [lindex $rows 5]
 dict set r c_q0 [expr {1 - [dict get $r c_q0]}]
 lset rows 5 $r
 check "one wrong bit counts 1" {[dict get [analyse $rows $words 0] bit_errors] == 1}
 
-# 3. worst values picked in both orders (unequal swings and access times)
+# worst values in both orders
 foreach {i j name} {3 40 "small first" 40 3 "large first"} {
     set rows [train]
     lset rows $i [read_row [dict get [lindex $rows $i] c_a] 0.20 1.0e-9]
@@ -76,7 +73,7 @@ foreach {i j name} {3 40 "small first" 40 3 "large first"} {
     check "$name: access 2.0 ns" {[rel_near [dict get $res access_ns] 2.0]}
 }
 
-# 4. the other error events
+# other error events
 set rows [train]
 set r [lindex $rows 22]
 dict set r c_mv 1.7
@@ -102,7 +99,7 @@ lset rows 4 $r
 lappend rows [read_row 4]
 check "reference word 1 reads 0101" {[dict get [analyse $rows $words 0] bit_errors] == 0}
 
-# 4b. a macro whose DOUT never moves: bit errors counted, no access time, no made-up figure
+# DOUT that never moves
 set rows {}
 foreach r [train] {
     foreach b {3 2 1 0} { dict set r c_q$b 0 }
@@ -113,7 +110,7 @@ set res [analyse $rows $words 0]
 check "stuck DOUT: bit errors counted" {[dict get $res bit_errors] > 0}
 check "stuck DOUT: no access time" {![dict exists $res access_ns]}
 
-# 5. inputs it cannot read make the script exit 1
+# unreadable inputs
 set tmp [scratch macro_post_test]
 proc write_cycles {path rows {cols_out ""}} {
     global cols

@@ -1,21 +1,28 @@
-# testlib.tcl: the counters, checks and scratch folder shared by the project's Tcl tests.
-# A test sources it, calls check, and ends with `finish`, which prints 'N passed, N failed'
-# and exits non-zero on any failure.
 set passed 0
 set failed 0
-# check NAME COND: COND is an expression, evaluated in the caller
-proc check {name cond} {
+
+# the condition is an expression, evaluated in the caller
+proc check {name cond {detail ""}} {
     global passed failed
-    if {[uplevel 1 [list expr $cond]]} { incr passed; puts "ok   $name" } else { incr failed; puts "FAIL $name" }
+    if {[uplevel 1 [list expr $cond]]} {
+        incr passed
+        puts "ok   $name"
+    } else {
+        incr failed
+        puts [string trimright "FAIL $name $detail"]
+    }
 }
-# near A B TOL: |A - B| <= TOL
-proc near {a b tol} { expr {abs($a - $b) <= $tol} }
-# a scratch folder of this process under TMPDIR (or /tmp)
+
+proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
+
+# a scratch folder of this process under TMPDIR
 proc scratch {tag} {
     set d [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] $tag.[pid]]
     file mkdir $d
     return $d
 }
+
+# prints 'N passed, N failed' and exits non-zero on any failure
 proc finish {} {
     global passed failed
     puts "$passed passed, $failed failed"

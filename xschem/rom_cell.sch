@@ -4,13 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {rom_cell: one NOR ROM bit, stored 0 (drain contacted to BL).
-A stored 1 is rom_cell_nc: the same device with no drain contact.} -200 -200 0 0 0.3 0.3 {}
-T {W 0.42 L 0.5: about 90 uA on at tt 1.8 V;
-L 0.5 keeps WL energy low (0.15 pJ per um of L)
-and leakage small; ad/pd for one finger.} 60 -50 0 0 0.2 0.2 {}
+T {stored 0: drain contacted} -200 -200 0 0 0.3 0.3 {}
+T {W 0.42 L 1.5: 37 uA at tt, 40 uA at ff_hot;
+with ~37 fF on SL+BL the line falls <= 1.1 mV/ps} 60 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-L=0.5
+L=1.5
 W=0.42
 nf=1
 mult=1

@@ -4,14 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {rom_cell_nc: one NOR ROM bit, stored 1 (no drain contact).
-The device is rom_cell's; its drain diffusion is drawn but not
-contacted, so BL does not touch it: the floating drain keeps
-its junction (ad/pd) and the WL keeps its gate load.} -200 -220 0 0 0.3 0.3 {}
-T {W 0.42 L 0.5: as rom_cell, so every WL carries
-the same 16 gates whatever the code.} 60 -50 0 0 0.2 0.2 {}
+T {stored 1: drain drawn, not contacted} -200 -220 0 0 0.3 0.3 {}
+T {W 0.42 L 1.5: rom_cell's device, so every WL
+carries the same gates whatever the code} 60 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-L=0.5
+L=1.5
 W=0.42
 nf=1
 mult=1

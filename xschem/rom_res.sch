@@ -4,13 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {rom_res: one unit of the VREF divider (rom_vref uses 10, 1 over 9).
-res_high_po, body terminal to VSS.} -200 -200 0 0 0.3 0.3 {}
-T {W 0.69: a standard high-po width; at equal R it is twice as long as a 0.35 unit,
-so its mismatch is half.
-L 50: 325 Ohm/sq x 50.25/0.69 + head = ~24 kOhm a unit, ~240 kOhm for ten:
-7.5 uA at tt; measured 6.2 (ss_cold) to 9.0 uA (ff_hot) for ten (5-10 uA).
-One unit's sigma ~0.35% (2.06%/sqrt(WL)): VREF sigma ~0.04%, under 1 mV.} 40 -60 0 0 0.2 0.2 {}
+T {VREF divider unit} -200 -200 0 0 0.3 0.3 {}
+T {W 0.69 is twice as long as a 0.35 unit at equal R, for half the mismatch
+L 50 gives about 24 kOhm, so ten draw 6.2 uA (ss_cold) to 9.0 uA (ff_hot)
+a unit's sigma of 0.35% leaves VREF a sigma under 1 mV} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1
 W=0.69
 L=50

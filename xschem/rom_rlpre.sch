@@ -4,15 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {rom_rlpre: reference-line precharge. RL is sampled from VREF while PRE_N is low
-and floats in the read. Four PMOS in parallel from VREF to RL, each the twin of a
-device on SL, so that RL carries SL's load on its sense-amplifier side and gets
-SL's kick when the read starts. Bulk at VDD like every PMOS.} -200 -260 0 0 0.3 0.3 {}
-T {M1 W 0.84 L 0.15: twin of SL's own precharge device (rom_pre on SL):
-the same junction and gate overlap on the line, the same turn-off kick.} 60 -60 0 0 0.2 0.2 {}
-T {M2-M4 W 1.0 L 0.15: twins of the three unselected column-mux devices on SL
-(rom_mux): on in precharge like them, off in the read with the gate at VDD;
-their turn-off charge matches the unselected mux devices' kick on SL.} 360 -60 0 0 0.2 0.2 {}
+T {rl sampled from vref in precharge, floating in the read} -200 -260 0 0 0.2 0.2 {}
+T {0.84/0.15: twin of sl's rom_pre} 60 -60 0 0 0.2 0.2 {}
+T {1.6/0.15: twins of sl's three off mux devices, wider because they switch from vref into a stiff far side} 360 -60 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -150 -100 0 0 {name=p1 lab=RL}
+C {devices/ipin.sym} -150 -70 0 0 {name=p2 lab=PRE_N}
+C {devices/iopin.sym} -150 -40 0 0 {name=p3 lab=VREF}
+C {devices/iopin.sym} -150 -10 0 0 {name=p4 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15
 W=0.84
@@ -25,59 +23,55 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PRE_N}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=RL}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=lM1t sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} -20 0 0 0 {name=lM1g sig_type=std_logic lab=PRE_N}
+C {devices/lab_pin.sym} 20 30 0 1 {name=lM1u sig_type=std_logic lab=RL}
+C {devices/lab_pin.sym} 20 0 0 1 {name=lM1b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2
 L=0.15
-W=1.0
+W=1.6
 nf=1
 mult=1
-ad="'1.0*0.29'" pd="'2*(1.0+0.29)'"
-as="'1.0*0.29'" ps="'2*(1.0+0.29)'"
-nrd="'0.29/1.0'" nrs="'0.29/1.0'"
+ad="'1.6*0.29'" pd="'2*(1.6+0.29)'"
+as="'1.6*0.29'" ps="'2*(1.6+0.29)'"
+nrd="'0.29/1.6'" nrs="'0.29/1.6'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=PRE_N}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=RL}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=lM2t sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 280 0 0 0 {name=lM2g sig_type=std_logic lab=PRE_N}
+C {devices/lab_pin.sym} 320 30 0 1 {name=lM2u sig_type=std_logic lab=RL}
+C {devices/lab_pin.sym} 320 0 0 1 {name=lM2b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M3
 L=0.15
-W=1.0
+W=1.6
 nf=1
 mult=1
-ad="'1.0*0.29'" pd="'2*(1.0+0.29)'"
-as="'1.0*0.29'" ps="'2*(1.0+0.29)'"
-nrd="'0.29/1.0'" nrs="'0.29/1.0'"
+ad="'1.6*0.29'" pd="'2*(1.6+0.29)'"
+as="'1.6*0.29'" ps="'2*(1.6+0.29)'"
+nrd="'0.29/1.6'" nrs="'0.29/1.6'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -30 0 1 {name=l9 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l10 sig_type=std_logic lab=PRE_N}
-C {devices/lab_pin.sym} 520 30 0 1 {name=l11 sig_type=std_logic lab=RL}
-C {devices/lab_pin.sym} 520 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 -30 0 1 {name=lM3t sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 480 0 0 0 {name=lM3g sig_type=std_logic lab=PRE_N}
+C {devices/lab_pin.sym} 520 30 0 1 {name=lM3u sig_type=std_logic lab=RL}
+C {devices/lab_pin.sym} 520 0 0 1 {name=lM3b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M4
 L=0.15
-W=1.0
+W=1.6
 nf=1
 mult=1
-ad="'1.0*0.29'" pd="'2*(1.0+0.29)'"
-as="'1.0*0.29'" ps="'2*(1.0+0.29)'"
-nrd="'0.29/1.0'" nrs="'0.29/1.0'"
+ad="'1.6*0.29'" pd="'2*(1.6+0.29)'"
+as="'1.6*0.29'" ps="'2*(1.6+0.29)'"
+nrd="'0.29/1.6'" nrs="'0.29/1.6'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -30 0 1 {name=l13 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l14 sig_type=std_logic lab=PRE_N}
-C {devices/lab_pin.sym} 720 30 0 1 {name=l15 sig_type=std_logic lab=RL}
-C {devices/lab_pin.sym} 720 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {devices/iopin.sym} -150 -100 0 0 {name=p1 lab=RL}
-C {devices/ipin.sym} -150 -70 0 0 {name=p2 lab=PRE_N}
-C {devices/iopin.sym} -150 -40 0 0 {name=p3 lab=VREF}
-C {devices/iopin.sym} -150 -10 0 0 {name=p4 lab=VDD}
+C {devices/lab_pin.sym} 720 -30 0 1 {name=lM4t sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 680 0 0 0 {name=lM4g sig_type=std_logic lab=PRE_N}
+C {devices/lab_pin.sym} 720 30 0 1 {name=lM4u sig_type=std_logic lab=RL}
+C {devices/lab_pin.sym} 720 0 0 1 {name=lM4b sig_type=std_logic lab=VDD}

@@ -4,14 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {rom_wldrv: wordline driver, an inverter driven by the row NAND2.
-Load: 16 cell gates (nfet 0.42/0.5, ~2.2 fF each) + 1 edge dummy
-+ ~5 fF wire estimate (in rom_array): ~43 fF.
-WL 10-90% rise < 150 ps at tt.} -220 -260 0 0 0.3 0.3 {}
-T {P 4.0/0.15: WL 10-90% rise ~115 ps
-on ~45 fF at tt (3.0 gave 149 ps)} 60 -80 0 0 0.2 0.2 {}
-T {N 1.5/0.15: WL 90-10% fall ~98 ps at tt:
-the read ends when WL does} 60 50 0 0 0.2 0.2 {}
+T {p 4.0: wordline start, 17 gates of 0.42/1.5 (~97 fF)} 60 -80 0 0 0.2 0.2 {}
+T {n 2.5: wordline off, the timed edge} 60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M1
 L=0.15
 W=4.0
@@ -26,12 +20,12 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M2
 L=0.15
-W=1.5
+W=2.5
 nf=1
 mult=1
-ad="'1.5*0.29'" pd="'2*(1.5+0.29)'"
-as="'1.5*0.29'" ps="'2*(1.5+0.29)'"
-nrd="'0.29/1.5'" nrs="'0.29/1.5'"
+ad="'2.5*0.29'" pd="'2*(2.5+0.29)'"
+as="'2.5*0.29'" ps="'2*(2.5+0.29)'"
+nrd="'0.29/2.5'" nrs="'0.29/2.5'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X

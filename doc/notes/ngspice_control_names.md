@@ -1,10 +1,13 @@
-# ngspice .control: '>' and vector names
+# Operators and vector names in the ngspice control language
 
-Seen while writing tb/cosim_check.sp.
-- `let x = a > b` is an output redirect in the control language: it wrote an
-  empty file named after the right-hand side into the working folder and
-  left x undefined.  Fix: use `gt`, `lt`.
-- `echo ready = $&ready` printed the digital node `ready` (a list of values),
-  not the vector made by `let ready = ...`.  Fix: vectors get names that no
-  node has (f_ready) and print under the figure's name.
-- There is no round(): use floor(x + 0.5).
+Three things went wrong while tb/cosim_check.sp was written.
+
+`let x = a > b` is an output redirect in the control language. It wrote an empty file named
+after the right-hand side into the working folder and left x undefined. The decks use `gt` and
+`lt` instead.
+
+`echo ready = $&ready` printed the digital node `ready`, a list of values, and not the vector
+made by `let ready = ...`. Vectors now get names that no node has, such as f_ready, and print
+under the figure's name.
+
+There is no round() function, so the decks use floor(x + 0.5).
