@@ -34,6 +34,7 @@ regen-array:
 	tclsh rom/gen_array.tcl $(CODE) spice/rom_array.spice $(BUILD)/rom/expected.txt
 
 include mk/logic.mk
+include mk/outside_ci.mk
 
 # project tests
 test: all

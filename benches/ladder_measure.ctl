@@ -1,11 +1,11 @@
 * a cycle without its events stops the block, since a failed measure keeps an old value
-* the trip is the latch output rising through half supply: at the fast corners the detector
-* trips before rbl reaches half supply and the restore device lifts rbl again
+* the trip is the latch output rising through half supply less the detector copy's delay: at the
+* fast corners the detector trips before rbl reaches half supply and the restore lifts rbl again
 * window budgets hold on the landing codes 2 to 5; each code's first line is in rom_trimdec
 .control
 set num_threads=1
 save v(CLKM) v(VDDM) v(xrom.SAE) v(xrom.TRIP) v(xrom.SL0) v(xrom.SL2) v(xrom.WLREF) v(xrom.RBL)
-+ v(xrom.xtim.RL0) v(xrom.xtim.RL1) v(xrom.xtim.RL2) v(xrom.xtim.RL3) v(xrom.xtim.RL4)
++ v(xrom.xtim.STARTB) v(xrom.xtim.DC) v(xrom.xtim.RL0) v(xrom.xtim.RL1) v(xrom.xtim.RL2) v(xrom.xtim.RL3) v(xrom.xtim.RL4)
 + v(xrom.BL0) v(xrom.BL2) v(xrom.BL5) v(xrom.BL7) v(xrom.BL8) v(xrom.BL10) v(xrom.BL13) v(xrom.BL15)
 + v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3)
 tran 5p 205n 0 50p
@@ -38,7 +38,10 @@ while n lt 20
   meas tran twl when v(xrom.WLREF)=$&vh rise=1 from=$&t0 to=$&t1
   meas tran twlf when v(xrom.WLREF)=$&vh fall=1 from=$&twl to=$&t1
   meas tran twl10 when v(xrom.WLREF)=$&v10 fall=1 from=$&twl to=$&t1
-  meas tran trbl when v(xrom.TRIP)=$&vh rise=1 from=$&t0 to=$&t1
+  meas tran tdn when v(xrom.TRIP)=$&vh rise=1 from=$&t0 to=$&t1
+  meas tran tsb when v(xrom.xtim.STARTB)=$&vh fall=1 from=$&t0 to=$&t1
+  meas tran tdc when v(xrom.xtim.DC)=$&vh rise=1 from=$&t0 to=$&t1
+  let trbl = tdn - (tdc - tsb)
   if c lt 3
     meas tran trwl when v(xrom.xtim.RL3)=$&vh rise=1 from=$&t0 to=$&t1
   end

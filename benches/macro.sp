@@ -1,30 +1,24 @@
-* wander-rom macro bench: the whole macro on transistors, the start-up search through d_cosim,
-* then all 64 words at 100 MHz with two disabled cycles (tests/cases/test_code.txt).
-*
-* Supplies: VDDM feeds the macro alone (its energy is measured); VDDL feeds the logic's kit
-* buffers, the clock buffers and the DOUT loads. Both ramp from 0 V (power-up precedes every
-* read; design review R9). Clock and the logic's outputs reach the macro through kit buffers
-* from real edges behind a source impedance; each bridge has 20 ps delays.
-* The figures are computed by benches/macro_post.tcl from the per-cycle samples that the
-* .control block writes to cycles.txt.
-.param tclk=10n tramp=60n tstop=2.5u
+* macro bench: supply ramp, start-up search, then 64 words at 100 MHz with two disabled cycles
+.param tclk=10n tramp=60n tstop=2.5u settled=0 tmax=100p
 .csparam c_vdd_p={vdd}
 .csparam c_tclk={tclk}
 .csparam c_tstop_p={tstop}
+.csparam c_tmax={tmax}
 .option method=gear klu
 
-VDDM vddm_s 0 PWL(0 0 {tramp} {vdd})
+* settled = 1 starts from a settled supply instead of the ramp from 0 V
+VDDM vddm_s 0 PWL(0 {settled*vdd} {tramp} {vdd})
 RDDM vddm_s VDDM 0.2
-VDDL VDDL 0 PWL(0 0 {tramp} {vdd})
+VDDL VDDL 0 PWL(0 {settled*vdd} {tramp} {vdd})
 
-* ---- clock: 100 MHz, 100 ps edges, 50 ohm source, kit clock buffers to the pins ----
+* clock: 100 MHz, 100 ps edges, 50 ohm source, kit clock buffers to the pins
 VCK ck_s 0 PULSE(0 {vdd} 5n 100p 100p {tclk/2-100p} {tclk})
 RCK ck_s ck_r 50
 xckb1 ck_r 0 0 VDDL VDDL ck_b1 sky130_fd_sc_hd__clkbuf_4
 xckb2 ck_b1 0 0 VDDL VDDL CLKM sky130_fd_sc_hd__clkbuf_4
 xckb3 ck_b1 0 0 VDDL VDDL CLKL sky130_fd_sc_hd__clkbuf_2
 
-* ---- the logic: the bench driver (tester and user) and rom_trim, through d_cosim ----
+* the logic: the bench driver (tester and user) and rom_trim, through d_cosim
 * (vector bit order: mk/logic.mk; each instance has its own irreversible= value)
 aclk [CLKL] [clk] adc_clk
 .model adc_clk adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
@@ -59,7 +53,7 @@ xbt2 tb2 0 0 VDDL VDDL TRIMM2 sky130_fd_sc_hd__buf_2
 abs [ready trim_code2 trim_code1 trim_code0 trim_fail train_done]
 +   [ready_a tc2_a tc1_a tc0_a tfail_a done_a] dac_l
 
-* ---- the macro ----
+* the macro
 xrom CLKM CEN_NM AM0 AM1 AM2 AM3 AM4 AM5 REFM TRIMM0 TRIMM1 TRIMM2 DOUT0 DOUT1 DOUT2 DOUT3 VDDM 0 rom_macro
 * DOUT loads: a kit flop's D pin and 5 fF each
 xdl0 CLKL DOUT0 0 0 VDDL VDDL fq0 sky130_fd_sc_hd__dfxtp_1

@@ -1,20 +1,14 @@
-* macro_measure.ctl: the macro bench's measurement (its .control block), included by
-* benches/macro.sp and by the test deck that tests/test_macro_measure.tcl writes.
-* It expects the nodes CLKM, CEN_NM, AM0-AM5, REFM, DOUT0-3, xrom.SAE, xrom.xtim.WLEN,
-* xrom.SL0-3, xrom.RL0-3, VDDM (and the source VDDM), ready_a, tfail_a, tc0_a-tc2_a, done_a,
-* and the constant vectors c_vdd_p, c_tclk, c_tstop_p (.csparam). It writes cycles.txt (one
-* row a clock cycle after the search) and prints trim_code and trim_fail;
-* benches/macro_post.tcl makes the figures.
+* an included block that opens with .control loses the deck's .csparam vectors in ngspice
 .control
 set num_threads=1
 save v(CLKM) v(CEN_NM) v(AM0) v(AM1) v(AM2) v(AM3) v(AM4) v(AM5) v(REFM)
-+ v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(xrom.SAE) v(xrom.xtim.WLEN)
++ v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(xrom.SAE) v(xrom.xtim.RWE0)
 + v(xrom.SL0) v(xrom.SL1) v(xrom.SL2) v(xrom.SL3) v(xrom.RL0) v(xrom.RL1) v(xrom.RL2) v(xrom.RL3)
 + v(VDDM) i(VDDM) v(ready_a) v(tfail_a) v(tc0_a) v(tc1_a) v(tc2_a) v(done_a)
 * run until the driver's train is done, then two more cycles (the last read's DOUT is sampled
 * before the next rising edge); tstop only bounds a search that never ends
 stop when v(done_a) gt 0.8
-tran 5p $&c_tstop_p 0 50p
+tran 5p $&c_tstop_p 0 $&c_tmax
 let tl = length(time)
 let tstp = time[tl-1] + 20n
 delete all
@@ -170,11 +164,11 @@ while k lt ncyc
   else
     let tsm = t0 + 3n
   end
-  meas tran wx max v(xrom.xtim.WLEN) from=$&t0 to=$&t1
-  meas tran wx0 find v(xrom.xtim.WLEN) at=$&t0
+  meas tran wx max v(xrom.xtim.RWE0) from=$&t0 to=$&t1
+  meas tran wx0 find v(xrom.xtim.RWE0) at=$&t0
   let wxr = (wx gt vh) * (wx0 lt vh)
   if wxr gt 0
-    meas tran twl when v(xrom.xtim.WLEN)=$&vh rise=1 from=$&t0 to=$&t1
+    meas tran twl when v(xrom.xtim.RWE0)=$&vh rise=1 from=$&t0 to=$&t1
     let {$cplot}.c_twl[k] = twl - t0
   end
   * selected lines, reference lines and supply at sense enable

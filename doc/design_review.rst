@@ -20,11 +20,12 @@ produced a passing figure yet; such rows are also on signoff/pending.
      - Sense enable from one SR latch and the clock: on back-to-back reads SAE is high before
        the new read's set lands; in a disabled cycle SAE stays high and DOUT becomes 1111.
      - serious
-     - DONE latch (``rom_det``) reset by PRE_N low in every precharge; SAE = START.DONE and
-       WLEN = START.DONE_N (``rom_timing``); a disabled cycle has no START, so precharge stays
-       on and no SAE fires. PRE_N is START buffered. SAE waits for DONE through a copy of the
-       PB stage and row gate (DONE_L).
-     - macro bench: ``benches/macro_post.tcl`` counts an SAE edge before WLEN, a missing SAE,
+     - DONE latch in ``rom_timing`` reset by PRE_N low in every precharge; the replica
+       enables are START.!DONE and SAE needs DONE_N low (DONE latched while START is high) and
+       a quarter-size copy of the wordline-off path low; a disabled cycle has no START, so
+       precharge stays on and no SAE fires. PRE_N is START buffered.
+     - macro bench: ``benches/macro_post.tcl`` counts an SAE edge before the replica enable
+       (RWE0), a missing SAE,
        an SAE in a disabled cycle and a DOUT that moves in a disabled cycle as bit errors; the
        train has two disabled cycles (``tb/macro_drv.sv``); tests in
        ``tests/test_macro_post.tcl``.
@@ -32,18 +33,18 @@ produced a passing figure yet; such rows are also on signoff/pending.
      - Trim ladder against read margin and swing spread: steps of 1.40-1.45 leave 20-28 mV
        of margin; the example ladder had 7 values for 8 codes.
      - serious
-     - Replica groups in quarter-cell units (``rom_replica``: 16, 16, 8, 4, a 2-stack, a
-       4-stack), eight sums 46.1 ... 2.1 with nominal steps 1.48-1.62
-       (``spice/rom_trimdec.spice``).
+     - Seven replica lines in ``rom_timing`` (cells, and cells under always-on cells), shared
+       by the codes through ``spice/rom_trimdec.spice``; three sets were tried
+       (doc/notes/ladder_steps.md).
      - ``benches/ladder.sp`` prints every swing step k(c) at each corner; the project rows
-       ``ladder_k_min`` / ``ladder_k_max`` hold the landing codes 2-5 to [1.50, 1.64]. Not
-       met yet: see signoff/pending.
+       ``ladder_k_min`` / ``ladder_k_max`` hold the landing codes 2-5 to [1.50, 1.56]. Not
+       met at every corner: see signoff/pending.
    * - R3
      - Bitline load set by the code: a column of 16 stored 0s carries more drain than the light
        columns the reference row tests.
      - serious
-     - ``rom/gen_array.tcl`` pads every bitline with contacted off devices to 17 drains;
-       ``rom_replica`` gives RBL 17 drains too.
+     - ``rom/gen_array.tcl`` pads every bitline with contacted off devices to 17 drains and
+       gives each bitline the same capacitor; RBL's capacitance is set by its own capacitor.
      - ``tests/test_gen_array.tcl`` counts drains on every bitline for three codes; the
        test code holds an all-0 column (column 0) read by the macro bench.
    * - R4
@@ -75,30 +76,31 @@ produced a passing figure yet; such rows are also on signoff/pending.
    * - R7
      - Energy: 11 flops and long cells break 1.5 pJ.
      - serious
-     - Seven flops (A x6 and the START toggle flop), latches for REF/TRIM/START, cells L 0.5 um.
+     - Seven flops (A x6 and the START toggle flop), latches for REF/TRIM/START. The cell is now
+       L 1.5 um (slope budget), so energy is again over: see F4.
      - macro bench energy_pj at tt (row energy_tt).
    * - R8
      - Replica wordline lighter than a data wordline: it rises early by a code-dependent time.
      - moderate
-     - Departure from the plan: each replica group has its own line (selection by gate, no
-       switch in the discharge path), padded to 4 gate-equivalents and driven by a driver
-       scaled to that load (``rom_rdrv``); see doc/notes/replica_group_lines.md.
-     - ``benches/ladder.sp`` prints the WL-to-RWL skew at every code (skew_ps_c*).
+     - Each replica line has its own quarter-size driver into four cell gates and a quarter
+       of the wordline's wire, behind a copy of the row gate loaded like one; its enable is a
+       copy of the PA gate (``rom_timing``).
+     - ``benches/ladder.sp`` prints the start skew (start_skew_ps_c*), the intended delay of
+       the data wordline behind the replica lines.
    * - R9
      - VREF at power-up low by 65-110 mV during the first codes.
      - moderate
      - Decap split 9:1 between VDD and VSS (``rom_vref``); rom_trim waits 32 cycles.
-     - the macro bench ramps the supply from 0 V. The one-off comparison with a settled-supply
-       start is not run yet.
+     - the macro bench ramps the supply from 0 V; the same bench with settled = 1 starts from a
+       settled supply, and the two trim codes are compared in doc/notes/r9_settled_start.md.
    * - S1
      - Detector-to-SAE delay is a third of the bitline discharge, not 5 %: a 1.58 pulse step
        raises the swing only 1.28 times.
      - serious
-     - The data wordline starts through WLEN . (WLEN delayed by copies of the PB stage, the
-       row gate, the detector NAND and the AND gate: ``rom_tcopy``), so the detector-to-SAE
-       delay drops out of the swing, and ends two gates after WLEN falls.
-     - ``benches/ladder.sp`` prints the residual (resid_ps_c*) and tL (tl_ps_c*) at each code.
-       The residual still moves with the replica slope: see doc/notes/replica_window.md.
+     - The data rows start through WDC, a quarter-size copy of every stage from the detector
+       to the wordline driver, so the fixed part of the trip-to-wordline-off path drops out.
+     - ``benches/ladder.sp`` prints the residual (residual_c*) at each code; rows
+       ``ladder_residual_min`` and ``ladder_residual_max``.
    * - S2
      - trim_force held through reset makes the search pass every code and store code 1.
      - serious
@@ -108,6 +110,6 @@ produced a passing figure yet; such rows are also on signoff/pending.
    * - S3
      - The swing-step window leaves no room for the offset mean and kick.
      - serious
-     - Lower step bound raised to 1.50 in the project's own ladder rows; the SA budget is
-       sigma <= 4 mV, abs(mean) <= 5 mV (``rom_sa``).
+     - Lower step bound raised to 1.50 in the project's own ladder rows; the SA budget is now
+       sigma <= 5 mV, abs(mean) <= 2 mV (see D4).
      - ``benches/ladder.sp`` (k at every code and corner), ``benches/sa_offset.sp``.

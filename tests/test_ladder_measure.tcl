@@ -32,6 +32,8 @@ proc run {name swings {sae 1}} {
     puts $f "xtim tim\n.ends standin"
     puts $f ".subckt tim"
     foreach g {0 1 2 3 4} { puts $f "VR$g RL$g 0 PULSE(0 1.8 5.2n 100p 100p 3n 10n)" }
+    puts $f "VSB STARTB 0 PULSE(1.8 0 5.1n 100p 100p 3n 10n)"
+    puts $f "VDC DC 0 PULSE(0 1.8 5.15n 100p 100p 3n 10n)"
     puts $f ".ends tim\nxrom standin"
     puts $f ".include $ctl\n.end"
     close $f
@@ -54,9 +56,9 @@ if {[dict size $figs] == 74} {
     check "steps 1.5" {[near [dict get $figs k_c0] 1.5 0.01] && [near [dict get $figs k_c5] 1.5 0.01]}
     check "start skew 200 ps" {[near [dict get $figs start_skew_ps_c4] 200 2]}
     check "data window 400 ps" {[near [dict get $figs data_window_ps_c4] 400 2]}
-    check "replica window 500 ps" {[near [dict get $figs replica_window_ps_c4] 500 2]}
-    check "residual -0.2" {[near [dict get $figs residual_c4] -0.2 0.01] && [near [dict get $figs residual_max] -0.2 0.01]}
-    check "trip to fall 100 ps" {[near [dict get $figs trip_to_fall_max_ps] 100 2]}
+    check "replica window 450 ps" {[near [dict get $figs replica_window_ps_c4] 450 2]}
+    check "residual -0.111" {[near [dict get $figs residual_c4] -0.1111 0.002] && [near [dict get $figs residual_max] -0.1111 0.002]}
+    check "trip to fall 150 ps" {[near [dict get $figs trip_to_fall_max_ps] 150 2]}
     check "SAE 160 ps after the wordline is off" {[near [dict get $figs sae_after_wl_off_min_ps] 160 2]}
     check "slope 4.27 mV/ps at code 7" {[near [dict get $figs slope_max_mv_ps] 4.27 0.02]}
     check "lowest bitline -100 mV" {[near [dict get $figs bl_lowest_mv] -100 1]}

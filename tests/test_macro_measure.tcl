@@ -19,8 +19,8 @@ proc deck {dir {dout1_dt 1.2} {ready 1}} {
     global ctl
     set f [open [file join $dir t.sp] w]
     puts $f "* stand-in for the macro bench's measurement test"
-    puts $f ".param vdd=1.8 tclk=10n tstop=2.5u"
-    puts $f ".csparam c_vdd_p={vdd}\n.csparam c_tclk={tclk}\n.csparam c_tstop_p={tstop}"
+    puts $f ".param vdd=1.8 tclk=10n tstop=2.5u tmax=100p"
+    puts $f ".csparam c_vdd_p={vdd}\n.csparam c_tclk={tclk}\n.csparam c_tstop_p={tstop}\n.csparam c_tmax={tmax}"
     puts $f "VDDM vddm_s 0 DC 1.8\nRDDM vddm_s VDDM 0.2\nRLOAD VDDM 0 18k"
     puts $f "VCK CLKM 0 PULSE(0 1.8 5n 100p 100p 4.9n 10n)"
     puts $f "VCEN CEN_NM 0 DC 0\nVREF REFM 0 DC 0"
@@ -33,7 +33,7 @@ proc deck {dir {dout1_dt 1.2} {ready 1}} {
     puts $f "VS2 SL2 0 DC 1.55\nVS3 SL3 0 DC 1.55"
     for {set b 0} {$b < 4} {incr b} { puts $f "VR$b RL$b 0 DC 1.62" }
     puts $f "xtim tim\n.ends standin"
-    puts $f ".subckt tim\nVW WLEN 0 PULSE(0 1.8 105.5n 100p 100p 3n 10n)\n.ends tim"
+    puts $f ".subckt tim\nVW RWE0 0 PULSE(0 1.8 105.5n 100p 100p 3n 10n)\n.ends tim"
     puts $f "xrom standin"
     set r [expr {$ready ? 1.8 : 0}]
     puts $f "VRDY ready_a 0 PWL(0 0 100n 0 100.1n $r)"

@@ -1,0 +1,214 @@
+* energy split: the macro's blocks on their own supplies, beside a single-supply rom_macro
+.param tclk=10n
+.csparam c_vdd_p={vdd}
+.option method=gear klu
+
+* supplies: one a branch, all ramped together so the latches start defined
+Vregs vdd_regs 0 PWL(0 0 20n {vdd})
+Vtrimdec vdd_trimdec 0 PWL(0 0 20n {vdd})
+Vtiming vdd_timing 0 PWL(0 0 20n {vdd})
+Vpredec vdd_predec 0 PWL(0 0 20n {vdd})
+Vrowdec vdd_rowdec 0 PWL(0 0 20n {vdd})
+Vcolumns vdd_columns 0 PWL(0 0 20n {vdd})
+Vprecharge vdd_precharge 0 PWL(0 0 20n {vdd})
+Vvref vdd_vref 0 PWL(0 0 20n {vdd})
+Vsa0 vdd_sa0 0 PWL(0 0 20n {vdd})
+Vsa1 vdd_sa1 0 PWL(0 0 20n {vdd})
+Vsa2 vdd_sa2 0 PWL(0 0 20n {vdd})
+Vsa3 vdd_sa3 0 PWL(0 0 20n {vdd})
+Vrefline vdd_refline 0 PWL(0 0 20n {vdd})
+Vmacro VDDM 0 PWL(0 0 20n {vdd})
+VDDL VDDL 0 PWL(0 0 20n {vdd})
+
+* clock rises at 5 ns + n x 10 ns, inputs change on falling edges
+VCK ck_s 0 PULSE(0 {vdd} 5n 100p 100p {tclk/2-100p} {tclk})
+* from 20 ns, even reads take reference word 0 and odd reads data word 21 (a = 010101)
+VREFS ref_s 0 PULSE(0 {vdd} 20n 100p 100p 9.9n 20n)
+VAS a_s 0 PULSE(0 {vdd} 30n 100p 100p 9.9n 20n)
+
+* split copy: inputs through its own kit buffers
+RCK ck_s ck_r 50
+RREF ref_s ref_r 50
+RA a_s a_r 50
+xckb1 ck_r 0 0 VDDL VDDL ck_b1 sky130_fd_sc_hd__clkbuf_4
+xckb2 ck_b1 0 0 VDDL VDDL CLK sky130_fd_sc_hd__clkbuf_4
+xbref ref_r 0 0 VDDL VDDL REF sky130_fd_sc_hd__buf_2
+xbaon a_r 0 0 VDDL VDDL AON sky130_fd_sc_hd__buf_2
+xbaoff 0 0 0 VDDL VDDL AOFF sky130_fd_sc_hd__buf_2
+xbtr1 VDDL 0 0 VDDL VDDL TRON sky130_fd_sc_hd__buf_2
+xbtr0 0 0 0 VDDL VDDL TROFF sky130_fd_sc_hd__buf_2
+
+* registers
+xfa0 CLK AON 0 0 vdd_regs vdd_regs AQ0 sky130_fd_sc_hd__dfxtp_1
+xfa1 CLK AOFF 0 0 vdd_regs vdd_regs AQ1 sky130_fd_sc_hd__dfxtp_1
+xfa2 CLK AON 0 0 vdd_regs vdd_regs AQ2 sky130_fd_sc_hd__dfxtp_1
+xfa3 CLK AOFF 0 0 vdd_regs vdd_regs AQ3 sky130_fd_sc_hd__dfxtp_1
+xfa4 CLK AON 0 0 vdd_regs vdd_regs AQ4 sky130_fd_sc_hd__dfxtp_1
+xfa5 CLK AOFF 0 0 vdd_regs vdd_regs AQ5 sky130_fd_sc_hd__dfxtp_1
+xen AOFF 0 0 vdd_regs vdd_regs EN sky130_fd_sc_hd__inv_1
+xtd TQ EN 0 0 vdd_regs vdd_regs TD sky130_fd_sc_hd__xor2_1
+xftq CLK TD 0 0 vdd_regs vdd_regs TQ sky130_fd_sc_hd__dfxtp_1
+xltl TQ CLK 0 0 vdd_regs vdd_regs TL sky130_fd_sc_hd__dlxtn_1
+xst TQ TL 0 0 vdd_regs vdd_regs START sky130_fd_sc_hd__xor2_1
+xlref REF PRE_N 0 0 vdd_regs vdd_regs REFL sky130_fd_sc_hd__dlxtn_1
+xlt0 TRON PRE_N 0 0 vdd_regs vdd_regs TRL0 sky130_fd_sc_hd__dlxtn_1
+xlt1 TRON PRE_N 0 0 vdd_regs vdd_regs TRL1 sky130_fd_sc_hd__dlxtn_1
+xlt2 TROFF PRE_N 0 0 vdd_regs vdd_regs TRL2 sky130_fd_sc_hd__dlxtn_1
+
+* timing path, trim code 3
+xtdec TRL0 TRL1 TRL2 EN0 EN1 EN2 EN3 EN4 EN5 EN6 vdd_trimdec 0 rom_trimdec
+xtim START EN0 EN1 EN2 EN3 EN4 EN5 EN6 PRE_N TRIP WDC SAE RBL vdd_timing 0 rom_timing
+
+* rows
+xpd AQ2 AQ3 AQ4 AQ5 REFL WDC TRIP PA0 PA1 PA2 PA3 PAR PB0 PB1 PB2 PB3 PBREF vdd_predec 0 rom_predec
+xrd PA0 PA1 PA2 PA3 PAR PB0 PB1 PB2 PB3 PBREF
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLREF vdd_rowdec 0 rom_rowdec
+xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLREF 0 rom_array
+
+* columns and sensing
+xcs AQ0 AQ1 PRE_N MUX_N0 MUX_N1 MUX_N2 MUX_N3 vdd_columns 0 rom_colsel
+xcm BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ SL0 SL1 SL2 SL3 MUX_N0 MUX_N1 MUX_N2 MUX_N3 vdd_columns rom_colmux
+xpc BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ SL0 SL1 SL2 SL3 RL0 RL1 RL2 RL3 PRE_N VREF vdd_precharge 0 rom_precharge
+xvr VREF vdd_vref 0 rom_vref
+xrl0 RL0 vdd_refline 0 rom_refline
+xrl1 RL1 vdd_refline 0 rom_refline
+xrl2 RL2 vdd_refline 0 rom_refline
+xrl3 RL3 vdd_refline 0 rom_refline
+xsa0 SL0 RL0 SAE DOUT0 vdd_sa0 0 rom_sa
+xsa1 SL1 RL1 SAE DOUT1 vdd_sa1 0 rom_sa
+xsa2 SL2 RL2 SAE DOUT2 vdd_sa2 0 rom_sa
+xsa3 SL3 RL3 SAE DOUT3 vdd_sa3 0 rom_sa
+
+* output load: a kit flop's D pin and 5 fF
+xdl0 CLK DOUT0 0 0 VDDL VDDL fq0 sky130_fd_sc_hd__dfxtp_1
+xdl1 CLK DOUT1 0 0 VDDL VDDL fq1 sky130_fd_sc_hd__dfxtp_1
+xdl2 CLK DOUT2 0 0 VDDL VDDL fq2 sky130_fd_sc_hd__dfxtp_1
+xdl3 CLK DOUT3 0 0 VDDL VDDL fq3 sky130_fd_sc_hd__dfxtp_1
+CL0 DOUT0 0 5f
+CL1 DOUT1 0 5f
+CL2 DOUT2 0 5f
+CL3 DOUT3 0 5f
+
+* single-supply twin: the same inputs through buffers of its own
+RCKM ck_s ckm_r 50
+RREFM ref_s refm_r 50
+RAM a_s am_r 50
+xckm1 ckm_r 0 0 VDDL VDDL ckm_b1 sky130_fd_sc_hd__clkbuf_4
+xckm2 ckm_b1 0 0 VDDL VDDL CLKM sky130_fd_sc_hd__clkbuf_4
+xbrefm refm_r 0 0 VDDL VDDL REFM sky130_fd_sc_hd__buf_2
+xbaonm am_r 0 0 VDDL VDDL AONM sky130_fd_sc_hd__buf_2
+xbaoffm 0 0 0 VDDL VDDL AOFFM sky130_fd_sc_hd__buf_2
+xbtr1m VDDL 0 0 VDDL VDDL TRONM sky130_fd_sc_hd__buf_2
+xbtr0m 0 0 0 VDDL VDDL TROFFM sky130_fd_sc_hd__buf_2
+xrom CLKM AOFFM AONM AOFFM AONM AOFFM AONM AOFFM REFM TRONM TRONM TROFFM
++ DOUTM0 DOUTM1 DOUTM2 DOUTM3 VDDM 0 rom_macro
+xdm0 CLKM DOUTM0 0 0 VDDL VDDL fqm0 sky130_fd_sc_hd__dfxtp_1
+xdm1 CLKM DOUTM1 0 0 VDDL VDDL fqm1 sky130_fd_sc_hd__dfxtp_1
+xdm2 CLKM DOUTM2 0 0 VDDL VDDL fqm2 sky130_fd_sc_hd__dfxtp_1
+xdm3 CLKM DOUTM3 0 0 VDDL VDDL fqm3 sky130_fd_sc_hd__dfxtp_1
+CLM0 DOUTM0 0 5f
+CLM1 DOUTM1 0 5f
+CLM2 DOUTM2 0 5f
+CLM3 DOUTM3 0 5f
+
+.include $ROOT/spice/rom_macro.spice
+.include $ROOT/spice/rom_trimdec.spice
+.include $ROOT/spice/rom_predec.spice
+.include $ROOT/spice/rom_rowdec.spice
+.include $ROOT/spice/rom_array.spice
+.include $ROOT/spice/rom_colsel.spice
+.include $ROOT/spice/rom_colmux.spice
+.include $ROOT/spice/rom_precharge.spice
+.include $ROOT/spice/rom_vref.spice
+.include $ROOT/spice/rom_refline.spice
+
+* reads 10 to 15 are measured: reference word 0 reads 1010, data word 21 reads 1100
+* the dummy lines settle on VREF for about 80 ns after the ramp, and reads 4 and 5 read 1111
+* a read with no sense enable stops the bench, since its energy would mean nothing
+* dout is taken 0.5 ns before the next rising edge
+.control
+set num_threads=1
+save v(CLK) v(SAE) v(xrom.SAE) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3)
++ v(DOUTM0) v(DOUTM1) v(DOUTM2) v(DOUTM3)
++ i(Vregs) i(Vtrimdec) i(Vtiming) i(Vpredec) i(Vrowdec) i(Vcolumns) i(Vprecharge) i(Vvref)
++ i(Vsa0) i(Vsa1) i(Vsa2) i(Vsa3) i(Vrefline) i(Vmacro)
+tran 5p 165n 0 50p
+let vd = c_vdd_p
+let vh = vd/2
+let errors = 0
+let errors_macro = 0
+let n = 10
+while n lt 16
+  let t0 = 5n + n*10n
+  let t1 = t0 + 10n
+  let ts = t1 - 0.5n
+  meas tran sx max v(SAE) from=$&t0 to=$&t1
+  meas tran sxm max v(xrom.SAE) from=$&t0 to=$&t1
+  let ok = (sx gt vh) * (sxm gt vh)
+  if ok lt 1
+    echo energy_split_incomplete: read $&n has no sense enable
+    quit 1
+  end
+  let want = 0*vector(4)
+  let want[3] = 1
+  if n % 2 eq 0
+    let want[1] = 1
+  else
+    let want[2] = 1
+  end
+  foreach b 0 1 2 3
+    meas tran q find v(DOUT$b) at=$&ts
+    meas tran qm find v(DOUTM$b) at=$&ts
+    if (q gt vh) ne want[$b]
+      let errors = errors + 1
+    end
+    if (qm gt vh) ne want[$b]
+      let errors_macro = errors_macro + 1
+    end
+  end
+  let n = n + 1
+end
+echo bit_errors = $&errors
+echo bit_errors_macro = $&errors_macro
+
+let total = 0
+let total_ref = 0
+let total_data = 0
+foreach s regs trimdec timing predec rowdec columns precharge vref sa0 sa1 sa2 sa3 refline macro
+  let eref = 0
+  let edata = 0
+  let n = 10
+  while n lt 16
+    let t0 = 5n + n*10n
+    let t1 = t0 + 10n
+    meas tran qc integ i(v$s) from=$&t0 to=$&t1
+    if n % 2 eq 0
+      let eref = eref - 1e12*qc*vd/3
+    else
+      let edata = edata - 1e12*qc*vd/3
+    end
+    let n = n + 1
+  end
+  let e = (eref + edata)/2
+  echo e_{$s}_ref_pj = $&eref
+  echo e_{$s}_data_pj = $&edata
+  echo e_{$s}_pj = $&e
+  let total = total + e
+  let total_ref = total_ref + eref
+  let total_data = total_data + edata
+end
+
+* the last source is the single-supply twin: take it out of the sum
+let total = total - e
+let total_ref = total_ref - eref
+let total_data = total_data - edata
+let gap = 100*(total - e)/e
+echo e_sum_ref_pj = $&total_ref
+echo e_sum_data_pj = $&total_data
+echo e_sum_pj = $&total
+echo sum_against_macro_pct = $&gap
+.endc
+.end

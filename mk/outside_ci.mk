@@ -1,0 +1,42 @@
+# crossings: the blocks' shortest benches at the crossings of the ranges, outside CI
+# a setting is name:process:vdd:temp:res:cap, a bench is deck:seed (seed 0: no mismatch)
+CROSSINGS_DIR     := $(BUILD)/crossings
+CROSSING_MINUTES  ?= 30
+CROSSING_JOBS     ?= 3
+CROSSING_SETTINGS := ss_cold_rclow:ss:1.62:-40:low:low \
+                     ff_hot_1v62_rclow:ff:1.62:125:low:low \
+                     ff_hot_rchigh:ff:1.98:125:high:high \
+                     ss_cold_1v98_rchigh:ss:1.98:-40:high:high
+CROSSING_BENCHES  := ladder:0 sa_offset:1 rowdec:0
+ENERGY_DIR        := $(BUILD)/energy_split
+
+field = $(word $(1),$(subst :, ,$(2)))
+crossing_runs = $(foreach b,$(CROSSING_BENCHES),$(foreach s,$(CROSSING_SETTINGS),\
+  benches/$(call field,1,$b).sp $(wordlist 2,6,$(subst :, ,$s)) $(call field,2,$b) \
+  $(CROSSINGS_DIR)/$(call field,1,$b)/$(call field,1,$s) $(CROSSING_MINUTES);))
+crossing_dirs = $(foreach b,$(CROSSING_BENCHES),$(foreach s,$(CROSSING_SETTINGS),\
+  $(call field,1,$b)/$(call field,1,$s)))
+
+.PHONY: crossings energy-split
+
+# every run goes ahead when one fails; the target fails after the summary if any did
+crossings: leaves array
+	@rm -rf $(CROSSINGS_DIR); mkdir -p $(CROSSINGS_DIR)
+	@{ git rev-parse HEAD; git status --short; } > $(CROSSINGS_DIR)/source.txt
+	@start=$$(date +%s); \
+	printf '%s\n' '$(crossing_runs)' | tr ';' '\n' | sed 's/^ *//;/^$$/d' | \
+	  xargs -P $(CROSSING_JOBS) -L 1 tclsh benches/plain_run.tcl || true; \
+	echo "wall $$(( $$(date +%s) - start )) s" > $(CROSSINGS_DIR)/wall.txt
+	@cd $(CROSSINGS_DIR) && for d in $(crossing_dirs); do \
+	  st=$$(cat $$d/status 2>/dev/null || echo 'failed: the driver wrote no status'); \
+	  echo "$$d: $$st ($$(cat $$d/elapsed 2>/dev/null || echo '?') s)"; \
+	  sed 's/^/    /' $$d/figures.txt 2>/dev/null; \
+	done > summary.txt; cat summary.txt wall.txt
+	@! grep -q ': failed' $(CROSSINGS_DIR)/summary.txt
+
+energy-split: leaves array
+	@rm -rf $(ENERGY_DIR)
+	@start=$$(date +%s); \
+	tclsh benches/plain_run.tcl benches/energy_split.sp tt 1.8 27 nom nom 0 $(ENERGY_DIR)/tt 60; \
+	rc=$$?; echo "wall $$(( $$(date +%s) - start )) s"; \
+	cat $(ENERGY_DIR)/tt/figures.txt; exit $$rc
