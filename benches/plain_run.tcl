@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/plain_run.tcl DECK PROCESS VDD TEMP RES CAP SEED OUTDIR ?MINUTES?
-# RES and CAP are low, nom or high; SEED 0 runs without mismatch, N > 0 is mismatch sample N.
-# Writes OUTDIR/run.sp, cells.spice, run.log, figures.txt and status (ok, or failed: why).
 
 proc slurp {path} {
     set f [open $path]
@@ -18,13 +15,14 @@ proc spit {path text} {
 
 proc fail {dir why} {
     spit $dir/status "failed: $why\n"
-    puts "[file tail $dir]: failed: $why"
+    puts "[file tail [file dirname $dir]]/[file tail $dir]: failed: $why"
     exit 1
 }
 
 lassign $argv deck process vdd temp res cap seed dir minutes
 if {$dir eq ""} {
     puts stderr "usage: plain_run.tcl DECK PROCESS VDD TEMP RES CAP SEED OUTDIR ?MINUTES?"
+    puts stderr "  RES, CAP: low, nom or high; SEED: 0 for no mismatch, N for mismatch sample N"
     exit 2
 }
 if {$minutes eq ""} {
@@ -182,7 +180,7 @@ if {$code == 124} {
     fail $dir "timed out after $minutes min"
 }
 if {$code != 0} {
-    fail $dir "ngspice exit $code after $elapsed s[expr {$hit ne "" ? ": $hit" : ""}]"
+    fail $dir "ngspice exit $code[expr {$hit ne "" ? ": $hit" : ""}]"
 }
 if {$hit ne ""} {
     fail $dir "log says '$hit'"
@@ -191,4 +189,4 @@ if {$figures eq ""} {
     fail $dir "no figure printed"
 }
 spit $dir/status "ok\n"
-puts "[file tail $dir]: ok in $elapsed s"
+puts "[file tail [file dirname $dir]]/[file tail $dir]: ok in $elapsed s"

@@ -13,6 +13,10 @@ Vs_rf s_rf 0 PWL(0 0 10n 0 '10n+tr' {vdd})
 Vs_wl s_wl 0 PWL(0 0 2n 0 '2n+tr' {vdd} 4n {vdd} '4n+tr' 0
 +                7n 0 '7n+tr' {vdd} 9n {vdd} '9n+tr' 0
 +                12n 0 '12n+tr' {vdd} 14n {vdd} '14n+tr' 0)
+* trip: ends each read as the enable falls, clears in precharge
+Vs_tr s_tr 0 PWL(0 0 4n 0 '4n+tr' {vdd} 5n {vdd} '5n+tr' 0
++                9n 0 '9n+tr' {vdd} 10n {vdd} '10n+tr' 0
++                14n 0 '14n+tr' {vdd} 15n {vdd} '15n+tr' 0)
 * precharge off while a wordline may be up
 Vs_pr s_pr 0 PWL(0 0 1.8n 0 '1.8n+tr' {vdd} 4.6n {vdd} '4.6n+tr' 0
 +                6.8n 0 '6.8n+tr' {vdd} 9.6n {vdd} '9.6n+tr' 0
@@ -25,19 +29,22 @@ Xb_a4 s_a4 VSS VSS VDD VDD A4 sky130_fd_sc_hd__buf_2
 Xb_a5 s_a5 VSS VSS VDD VDD A5 sky130_fd_sc_hd__buf_2
 Xb_rf s_rf VSS VSS VDD VDD REFL sky130_fd_sc_hd__buf_2
 Xb_wl s_wl VSS VSS VDD VDD WLEN_D sky130_fd_sc_hd__buf_2
+* the delayed start is active low
+Xi_wl WLEN_D VSS VSS VDD VDD WDC sky130_fd_sc_hd__inv_2
+Xb_tr s_tr VSS VSS VDD VDD TRIP sky130_fd_sc_hd__buf_2
 Xb_pr s_pr VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_2
 
 .include $ROOT/spice/rom_predec.spice
 .include $ROOT/spice/rom_rowdec.spice
 .include $ROOT/spice/rom_array.spice
 
-Xpre A2 A3 A4 A5 REFL WLEN_D PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 PBREF VDD VSS rom_predec
-Xrow PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 PBREF
+Xpre A2 A3 A4 A5 REFL WDC TRIP PA0 PA1 PA2 PA3 PAR PB0 PB1 PB2 PB3 PBREF VDD VSS rom_predec
+Xrow PA0 PA1 PA2 PA3 PAR PB0 PB1 PB2 PB3 PBREF
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLREF VDD VSS rom_rowdec
 Xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLREF VSS rom_array
 
-* bitline precharge, floating the bitlines while a wordline is up
+* bitline precharge, the bitlines float while a wordline is up
 Xp0 BL0 PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp1 BL1 PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp2 BL2 PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,7 +63,7 @@ Xp14 BL14 PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 Xp15 BL15 PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .tran 2p 15n
-.save v(VDD) v(WLEN_D) v(PB3) v(xrow.WLB15) v(WL0) v(WL1) v(WL3) v(WL12) v(WL14) v(WL15) v(WLREF)
+.save v(VDD) v(WLEN_D) v(PA3) v(xrow.WLB15) v(WL0) v(WL1) v(WL3) v(WL12) v(WL14) v(WL15) v(WLREF)
 
 .control
 set num_threads=1
@@ -76,12 +83,12 @@ meas tran d_wl15 trig v(WLEN_D) val=$&vh rise=1 targ v(WL15) val=$&vh rise=1
 meas tran d_wl15_off trig v(WLEN_D) val=$&vh fall=1 targ v(WL15) val=$&vh fall=1
 meas tran rise_wl15 trig v(WL15) val=$&v10 rise=1 targ v(WL15) val=$&v90 rise=1
 meas tran fall_wl15 trig v(WL15) val=$&v90 fall=1 targ v(WL15) val=$&v10 fall=1
-* predecode line and row NAND2 of row 15
+* predecode line and row gate of row 15
 let d_pb = -1
 let rise_pb = -1
 let fall_wlb = -1
-meas tran d_pb trig v(WLEN_D) val=$&vh rise=1 targ v(PB3) val=$&vh rise=1
-meas tran rise_pb trig v(PB3) val=$&v10 rise=1 targ v(PB3) val=$&v90 rise=1
+meas tran d_pb trig v(WLEN_D) val=$&vh rise=1 targ v(PA3) val=$&vh rise=1
+meas tran rise_pb trig v(PA3) val=$&v10 rise=1 targ v(PA3) val=$&v90 rise=1
 meas tran fall_wlb trig v(xrow.WLB15) val=$&v90 fall=1 targ v(xrow.WLB15) val=$&v10 fall=1
 * row 0
 let d_wl0 = -1
@@ -181,8 +188,8 @@ echo wl_delay_ps = $&wl_delay_ps
 echo wl_rise_ps = $&wl_rise_ps
 echo wl_fall_ps = $&wl_fall_ps
 echo wl_delay_off_ps = $&wl_delay_off_ps
-echo pb_delay_ps = $&pb_delay_ps
-echo pb_rise_ps = $&pb_rise_ps
+echo pa_delay_ps = $&pb_delay_ps
+echo pa_rise_ps = $&pb_rise_ps
 echo wlb_fall_ps = $&wlb_fall_ps
 echo wl0_delay_ps = $&wl0_delay_ps
 echo wl0_rise_ps = $&wl0_rise_ps

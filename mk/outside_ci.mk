@@ -1,14 +1,14 @@
-# crossings: the blocks' shortest benches at the crossings of the ranges, outside CI
-# a setting is name:process:vdd:temp:res:cap, a bench is deck:seed (seed 0: no mismatch)
-CROSSINGS_DIR     := $(BUILD)/crossings
+CROSSINGS_DIR     ?= $(BUILD)/crossings
 CROSSING_MINUTES  ?= 30
 CROSSING_JOBS     ?= 3
-CROSSING_SETTINGS := ss_cold_rclow:ss:1.62:-40:low:low \
+ENERGY_DIR        := $(BUILD)/energy_split
+
+# a setting is name:process:vdd:temp:res:cap, a bench deck:seed (seed 0: no mismatch)
+CROSSING_SETTINGS ?= ss_cold_rclow:ss:1.62:-40:low:low \
                      ff_hot_1v62_rclow:ff:1.62:125:low:low \
                      ff_hot_rchigh:ff:1.98:125:high:high \
                      ss_cold_1v98_rchigh:ss:1.98:-40:high:high
-CROSSING_BENCHES  := ladder:0 sa_offset:1 rowdec:0
-ENERGY_DIR        := $(BUILD)/energy_split
+CROSSING_BENCHES  ?= ladder:0 sa_offset:1 rowdec:0
 
 field = $(word $(1),$(subst :, ,$(2)))
 crossing_runs = $(foreach b,$(CROSSING_BENCHES),$(foreach s,$(CROSSING_SETTINGS),\
@@ -39,4 +39,7 @@ energy-split: leaves array
 	@start=$$(date +%s); \
 	tclsh benches/plain_run.tcl benches/energy_split.sp tt 1.8 27 nom nom 0 $(ENERGY_DIR)/tt 60; \
 	rc=$$?; echo "wall $$(( $$(date +%s) - start )) s"; \
-	cat $(ENERGY_DIR)/tt/figures.txt; exit $$rc
+	cat $(ENERGY_DIR)/tt/figures.txt; test $$rc -eq 0
+	@grep -qx 'bit_errors = 0' $(ENERGY_DIR)/tt/figures.txt && \
+	  grep -qx 'bit_errors_macro = 0' $(ENERGY_DIR)/tt/figures.txt || \
+	  { echo "energy-split: a measured read was wrong, so its energy is not a read's"; exit 1; }

@@ -20,7 +20,7 @@ Xc13 RLB VSS VSS rom_cell
 Xc14 RLB VSS VSS rom_cell
 Xc15 RLB VSS VSS rom_cell
 Xc16 RLB VSS VSS rom_cell
-Xc_RLB RLB VSS sky130_fd_pr__cap_mim_m3_1 w=3.60 l=3.60  $ bitline capacitor twin, 1.5% up for the wider rom_rlpre twins
+Xc_RLB RLB VSS sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55  $ bitline capacitor twin, as in rom_array
 * wire estimates, as SL's and a bitline's
 Cw_RL RL VSS 1.6f  $ wire estimate: 16 um of met1 at 0.1 fF/um
 Cw_RLB RLB VSS 3.40f  $ wire estimate: 34 um of met1 at 0.1 fF/um

@@ -6,7 +6,7 @@ S {}
 E {}
 T {rl sampled from vref in precharge, floating in the read} -200 -260 0 0 0.2 0.2 {}
 T {0.84/0.15: twin of sl's rom_pre} 60 -60 0 0 0.2 0.2 {}
-T {1.6/0.15: twins of sl's three off mux devices, wider because they switch from vref into a stiff far side} 360 -60 0 0 0.2 0.2 {}
+T {1.0/0.15: exact twins of sl's three off mux devices, equal junctions on the sa side} 360 -60 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -150 -100 0 0 {name=p1 lab=RL}
 C {devices/ipin.sym} -150 -70 0 0 {name=p2 lab=PRE_N}
 C {devices/iopin.sym} -150 -40 0 0 {name=p3 lab=VREF}
@@ -29,12 +29,12 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=lM1u sig_type=std_logic lab=RL}
 C {devices/lab_pin.sym} 20 0 0 1 {name=lM1b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2
 L=0.15
-W=1.6
+W=1.0
 nf=1
 mult=1
-ad="'1.6*0.29'" pd="'2*(1.6+0.29)'"
-as="'1.6*0.29'" ps="'2*(1.6+0.29)'"
-nrd="'0.29/1.6'" nrs="'0.29/1.6'"
+ad="'1.0*0.29'" pd="'2*(1.0+0.29)'"
+as="'1.0*0.29'" ps="'2*(1.0+0.29)'"
+nrd="'0.29/1.0'" nrs="'0.29/1.0'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -45,12 +45,12 @@ C {devices/lab_pin.sym} 320 30 0 1 {name=lM2u sig_type=std_logic lab=RL}
 C {devices/lab_pin.sym} 320 0 0 1 {name=lM2b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M3
 L=0.15
-W=1.6
+W=1.0
 nf=1
 mult=1
-ad="'1.6*0.29'" pd="'2*(1.6+0.29)'"
-as="'1.6*0.29'" ps="'2*(1.6+0.29)'"
-nrd="'0.29/1.6'" nrs="'0.29/1.6'"
+ad="'1.0*0.29'" pd="'2*(1.0+0.29)'"
+as="'1.0*0.29'" ps="'2*(1.0+0.29)'"
+nrd="'0.29/1.0'" nrs="'0.29/1.0'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -61,12 +61,12 @@ C {devices/lab_pin.sym} 520 30 0 1 {name=lM3u sig_type=std_logic lab=RL}
 C {devices/lab_pin.sym} 520 0 0 1 {name=lM3b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M4
 L=0.15
-W=1.6
+W=1.0
 nf=1
 mult=1
-ad="'1.6*0.29'" pd="'2*(1.6+0.29)'"
-as="'1.6*0.29'" ps="'2*(1.6+0.29)'"
-nrd="'0.29/1.6'" nrs="'0.29/1.6'"
+ad="'1.0*0.29'" pd="'2*(1.0+0.29)'"
+as="'1.0*0.29'" ps="'2*(1.0+0.29)'"
+nrd="'0.29/1.0'" nrs="'0.29/1.0'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X

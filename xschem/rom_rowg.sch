@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {p 2.0 on pb: wordline off, the timed edge} 160 -120 0 0 0.2 0.2 {}
+T {p 4.0 on pb: wordline off, the timed edge, into a driver of 12 um} 160 -120 0 0 0.2 0.2 {}
 T {n 1.5 each, 2-stack: wordline start} 60 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M1
 L=0.15
-W=2.0
+W=4
 nf=1
 mult=1
-ad="'2.0*0.29'" pd="'2*(2.0+0.29)'"
-as="'2.0*0.29'" ps="'2*(2.0+0.29)'"
-nrd="'0.29/2.0'" nrs="'0.29/2.0'"
+ad="'4*0.29'" pd="'2*(4+0.29)'"
+as="'4*0.29'" ps="'2*(4+0.29)'"
+nrd="'0.29/4'" nrs="'0.29/4'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X

@@ -6,9 +6,9 @@ S {}
 E {}
 T {inputs near VDD: nmos pair} -400 -700 0 0 0.2 0.2 {}
 T {tail 1.0/0.15: 0.5 fF on SAE, low pair overdrive for gain} -60 470 0 0 0.2 0.2 {}
-T {pair 3.0/1.0 (3 um2): 2.7 mV sigma a pair} -420 320 0 0 0.2 0.2 {}
-T {cross nmos 1.2/0.35: its offset is divided by the pair's gain} 260 70 0 0 0.2 0.2 {}
-T {cross pmos 0.84/0.15: second-order offset, shortest for speed} 260 -110 0 0 0.2 0.2 {}
+T {pair 4.0/1.0 (4 um2): 2.6 mV sigma a pair} -420 320 0 0 0.2 0.2 {}
+T {cross nmos 3.0/0.5: half its offset reaches the input, short l mismatches worst} 260 70 0 0 0.2 0.2 {}
+T {cross pmos 1.0/0.3: a tenth of its offset reaches the input} 260 -110 0 0 0.2 0.2 {}
 T {reset 0.42: back within the precharge} -700 -130 0 0 0.2 0.2 {}
 T {equal inverters 0.42/0.42: trip below the loser's dip, same load on outn and outp} 760 -150 0 0 0.2 0.2 {}
 T {nor latch: dout stack 1.0 for a dfxtp d pin + 5 fF, the rest minimum} 1260 -300 0 0 0.2 0.2 {}
@@ -36,12 +36,12 @@ C {devices/lab_pin.sym} 20 430 0 1 {name=lM0u sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 1 {name=lM0b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -200 250 0 0 {name=M1
 L=1.0
-W=3.0
+W=4.0
 nf=1
 mult=1
-ad="'3.0*0.29'" pd="'2*(3.0+0.29)'"
-as="'3.0*0.29'" ps="'2*(3.0+0.29)'"
-nrd="'0.29/3.0'" nrs="'0.29/3.0'"
+ad="'4.0*0.29'" pd="'2*(4.0+0.29)'"
+as="'4.0*0.29'" ps="'2*(4.0+0.29)'"
+nrd="'0.29/4.0'" nrs="'0.29/4.0'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -52,6 +52,22 @@ C {devices/lab_pin.sym} -180 280 0 1 {name=lM1u sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -180 250 0 1 {name=lM1b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=M2
 L=1.0
+W=4.0
+nf=1
+mult=1
+ad="'4.0*0.29'" pd="'2*(4.0+0.29)'"
+as="'4.0*0.29'" ps="'2*(4.0+0.29)'"
+nrd="'0.29/4.0'" nrs="'0.29/4.0'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 220 0 1 {name=lM2t sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} 180 250 0 0 {name=lM2g sig_type=std_logic lab=RL}
+C {devices/lab_pin.sym} 220 280 0 1 {name=lM2u sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 220 250 0 1 {name=lM2b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=M3
+L=0.5
 W=3.0
 nf=1
 mult=1
@@ -62,34 +78,18 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 220 0 1 {name=lM2t sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} 180 250 0 0 {name=lM2g sig_type=std_logic lab=RL}
-C {devices/lab_pin.sym} 220 280 0 1 {name=lM2u sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 220 250 0 1 {name=lM2b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=M3
-L=0.35
-W=1.2
-nf=1
-mult=1
-ad="'1.2*0.29'" pd="'2*(1.2+0.29)'"
-as="'1.2*0.29'" ps="'2*(1.2+0.29)'"
-nrd="'0.29/1.2'" nrs="'0.29/1.2'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
 C {devices/lab_pin.sym} -180 70 0 1 {name=lM3t sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} -220 100 0 0 {name=lM3g sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} -180 130 0 1 {name=lM3u sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} -180 100 0 1 {name=lM3b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M4
-L=0.35
-W=1.2
+L=0.5
+W=3.0
 nf=1
 mult=1
-ad="'1.2*0.29'" pd="'2*(1.2+0.29)'"
-as="'1.2*0.29'" ps="'2*(1.2+0.29)'"
-nrd="'0.29/1.2'" nrs="'0.29/1.2'"
+ad="'3.0*0.29'" pd="'2*(3.0+0.29)'"
+as="'3.0*0.29'" ps="'2*(3.0+0.29)'"
+nrd="'0.29/3.0'" nrs="'0.29/3.0'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -99,13 +99,13 @@ C {devices/lab_pin.sym} 180 100 0 0 {name=lM4g sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 220 130 0 1 {name=lM4u sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 220 100 0 1 {name=lM4b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -50 0 0 {name=M5
-L=0.15
-W=0.84
+L=0.3
+W=1.0
 nf=1
 mult=1
-ad="'0.84*0.29'" pd="'2*(0.84+0.29)'"
-as="'0.84*0.29'" ps="'2*(0.84+0.29)'"
-nrd="'0.29/0.84'" nrs="'0.29/0.84'"
+ad="'1.0*0.29'" pd="'2*(1.0+0.29)'"
+as="'1.0*0.29'" ps="'2*(1.0+0.29)'"
+nrd="'0.29/1.0'" nrs="'0.29/1.0'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -115,13 +115,13 @@ C {devices/lab_pin.sym} -220 -50 0 0 {name=lM5g sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} -180 -20 0 1 {name=lM5u sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} -180 -50 0 1 {name=lM5b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -50 0 0 {name=M6
-L=0.15
-W=0.84
+L=0.3
+W=1.0
 nf=1
 mult=1
-ad="'0.84*0.29'" pd="'2*(0.84+0.29)'"
-as="'0.84*0.29'" ps="'2*(0.84+0.29)'"
-nrd="'0.29/0.84'" nrs="'0.29/0.84'"
+ad="'1.0*0.29'" pd="'2*(1.0+0.29)'"
+as="'1.0*0.29'" ps="'2*(1.0+0.29)'"
+nrd="'0.29/1.0'" nrs="'0.29/1.0'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X

@@ -4,28 +4,28 @@ K {}
 V {}
 S {}
 E {}
-T {p 4.0: wordline start, 17 gates of 0.42/1.5 (~97 fF)} 60 -80 0 0 0.2 0.2 {}
-T {n 2.5: wordline off, the timed edge} 60 50 0 0 0.2 0.2 {}
+T {p 8.0: wordline 10-90% rise under 150 ps, 17 gates of 0.42/1.5 (~97 fF)} 60 -80 0 0 0.2 0.2 {}
+T {n 4.0: wordline off, the timed edge} 60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M1
 L=0.15
-W=4.0
+W=8
 nf=1
 mult=1
-ad="'4.0*0.29'" pd="'2*(4.0+0.29)'"
-as="'4.0*0.29'" ps="'2*(4.0+0.29)'"
-nrd="'0.29/4.0'" nrs="'0.29/4.0'"
+ad="'8*0.29'" pd="'2*(8+0.29)'"
+as="'8*0.29'" ps="'2*(8+0.29)'"
+nrd="'0.29/8'" nrs="'0.29/8'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M2
 L=0.15
-W=2.5
+W=4
 nf=1
 mult=1
-ad="'2.5*0.29'" pd="'2*(2.5+0.29)'"
-as="'2.5*0.29'" ps="'2*(2.5+0.29)'"
-nrd="'0.29/2.5'" nrs="'0.29/2.5'"
+ad="'4*0.29'" pd="'2*(4+0.29)'"
+as="'4*0.29'" ps="'2*(4+0.29)'"
+nrd="'0.29/4'" nrs="'0.29/4'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X

@@ -10,7 +10,11 @@ than SL's devices, which switch from VDD. Also, each twin of an unselected mux d
 stiff far side (VREF). The device that it copies has a floating bitline there, which sends
 more of its channel charge back into SL.
 
-Fix: the three mux twins are 1.6 um wide (the devices that they copy are 1.0 um). The precharge
-twin stays 0.84 um. SL - RL at the read start is -1.4 mV at tt, with about +10 mV left at
-ff_hot. RL's capacitor is 3.59 um square, against SL's 3.66 um, to absorb the twins' wider
-junctions. C(RL)/C(SL+BL) is 0.9998 at tt.
+Fix, while the unselected bitlines had no capacitor of their own: the three mux twins were
+1.6 um wide. This was undone when each bitline got its capacitor (line_rl_twin_junction.md).
+The exact 1.0 um twins now leave RL 3.5 to 5.5 mV above SL at the read start with equal
+precharge levels, and within 2.2 mV of SL with SL precharged to VDD and RL to VREF, as in the
+macro. SL's devices carry more channel charge when they switch from VDD, and that covers the
+equal-level difference. Narrower twins (0.8 um) cut the equal-level difference to 1 mV, but
+they take junction off RL's SA side and moved the mean offset by 4 mV, and SL would then sit
+about 3 mV above RL in the macro at tt.
