@@ -44,6 +44,12 @@ let vlo = 0
 let vhi = 0
 let nstep = 0
 * trials: the two ends of the range, then 9 halvings
+* SAE's second rise past 10% of VDD must be in the run; SL - RL is read 20 ps before it and the
+* decision 3.2 ns after it, just before SAE falls; the low end must read 0 and the high end 1
+* a level between logic levels 3.2 ns after SAE is a latch still metastable: that input is the
+* flip itself inside the bracket of trials that read 0 and 1; within 0.2 mV outside it (SL - RL
+* is not monotonic in delta below about 0.1 mV) the bracket's middle is taken
+* comments stay outside the loop, where they broke $& substitution
 while nstep < 11
   if nstep = 0
     let d = lo
@@ -57,13 +63,11 @@ while nstep < 11
   alterparam delta = $&d
   reset
   tran 200p 15.9n
-* ic: first point of the second SAE rise past 10% of VDD
   let vddm = v(vdd)[0]
   let th = 0.1*vddm
   let n11 = mean(time le 11e-9)*length(time)
   let nlow = mean((time gt 11e-9) & (v(sae) lt th))*length(time)
   let ic = n11 + nlow
-* the event must exist: SAE below th just before ic, above it at ic, inside the run
   if ic ge length(time)
     let fails = fails + 1
     break
@@ -76,9 +80,15 @@ while nstep < 11
     let fails = fails + 1
     break
   end
-* input difference just before SAE starts to rise
-  let vd = v(sl)[ic - 1] - v(rl)[ic - 1]
-* decision 3.2 ns after SAE, just before SAE falls
+  let tc = time[ic - 1] + (th - v(sae)[ic - 1])*(time[ic] - time[ic - 1])/(v(sae)[ic] - v(sae)[ic - 1])
+  let tm = tc - 20e-12
+  let vdiff = v(sl) - v(rl)
+  let vd = 99
+  meas tran vd find vdiff at=$&tm
+  if vd gt 1
+    let fails = fails + 1
+    break
+  end
   let tread = time[ic] + 3.2e-9
   let iq = mean(time lt tread)*length(time)
   if iq ge length(time)
@@ -86,8 +96,6 @@ while nstep < 11
     break
   end
   let vq = v(dout)[iq]
-* a level between logic levels 3.2 ns after SAE is a latch still metastable: that input is
-* the flip itself, taken only inside the bracket of trials that read 0 and 1
   let bit = -1
   if vq gt 0.8*vddm
     let bit = 1
@@ -100,20 +108,23 @@ while nstep < 11
       let fails = fails + 1
       break
     end
-    if vd le vlo
+    if vd lt vlo - 0.2e-3
       let fails = fails + 1
       break
     end
-    if vd ge vhi
+    if vd gt vhi + 0.2e-3
       let fails = fails + 1
       break
     end
-    let vlo = vd
-    let vhi = vd
+    if vd gt vlo
+      if vd lt vhi
+        let vlo = vd
+        let vhi = vd
+      end
+    end
     break
   end
   if nstep = 0
-*   the low end must read 0
     if bit = 1
       let fails = fails + 1
       break
@@ -121,7 +132,6 @@ while nstep < 11
     let vlo = vd
   end
   if nstep = 1
-*   the high end must read 1
     if bit = 0
       let fails = fails + 1
       break

@@ -3,9 +3,10 @@ Design review of wander-rom
 
 The plan (architecture, "Top level" to "Corners") was reviewed before design work by reviewers
 who had only the specification and the plan; a second reading of the plan found three more
-cases (S1-S3). Each row: the failing case, its severity, the fix taken, and the run or test
-that covers it. "Not yet run" means the covering run exists as a bench or row but has not
-produced a passing figure yet; such rows are also on signoff/pending.
+cases (S1-S3). The first cut was then reviewed on its own runs (F1-F6), and the re-planned read
+window by one more reviewer (D1-D5). Each row gives the failing case, its severity, the fix
+taken, and the run or test that covers it. A row whose covering figure is not met yet is also on
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -113,3 +114,85 @@ produced a passing figure yet; such rows are also on signoff/pending.
      - Lower step bound raised to 1.50 in the project's own ladder rows; the SA budget is now
        sigma <= 5 mV, abs(mean) <= 2 mV (see D4).
      - ``benches/ladder.sp`` (k at every code and corner), ``benches/sa_offset.sp``.
+   * - F1
+     - The read window was set by gate paths, not by the replica: at tt, code 3, the data
+       wordline was on for 416 ps while the replica ran 96 ps, and one code gave 50 mV at
+       ss_cold and 450 mV at ff_hot.
+     - serious
+     - Cell 0.42/1.5 um with a bitline capacitor, so a stored 0 falls at most 0.75 mV/ps at
+       ff_hot; the detector, PB gate, row gate and driver in the wordline-off path, each
+       copied at quarter size in the delayed start (WDC); replica lines of cells and cells
+       under always-on cells (doc/notes/replica_stack_dead_time.md).
+     - ``benches/ladder.sp`` at every corner: rows ``ladder_slope``,
+       ``ladder_replica_window``, ``ladder_trip_to_fall``, ``ladder_residual_min``,
+       ``ladder_residual_max``, ``ladder_k_min``, ``ladder_k_max``; macro rows signal_min,
+       swing0_largest, swing0_smallest and the swing_spread goal.
+   * - F2
+     - Lines were driven to VSS and below every read: BL0 -55 mV, RBL -180 mV at tt, code 3.
+     - serious
+     - Replica lines end with DONE; an RBL restore device on DONE_N; a capacitor on every
+       bitline, so an unselected bitline falls no faster than the selected one
+       (doc/notes/line_undershoot.md).
+     - ``benches/ladder.sp`` rows ``ladder_bl_lowest`` and ``ladder_rbl_lowest`` at every
+       corner; the planted fault ``tests/faults/rbl_restore_on_precharge.patch``.
+   * - F3
+     - The sense amplifier's pair (12/0.4 um, about 40 fF of gate) was larger than the line it
+       read: a large kick and 0.8 pJ for four.
+     - serious
+     - Pair 3.0/1.0 um (``rom_sa``); the line capacitance is on the bitlines.
+     - ``benches/sa_offset.sp``, 30 samples at each of the five corners (rows
+       sa_offset_sigma, sa_offset_mean, project rows ``sa_sigma_budget``,
+       ``sa_mean_budget``); ``make energy-split`` (doc/notes/energy_split.md).
+   * - F4
+     - Energy 3.56 pJ against 1.5 pJ, with 0.86 pJ unplaced.
+     - serious
+     - A split by supply branch (``make energy-split``, ``benches/energy_split.sp``) places
+       all of it; the parts that are over are in doc/notes/energy_split.md and
+       doc/notes/energy.md, with the attempts made.
+     - macro row energy_tt; the split run.
+   * - F5
+     - CI took 65-71 minutes: each macro run took about 15 minutes, and the planted fault
+       reran the 64-word train twice.
+     - moderate
+     - The macro bench's time step is bounded at 100 ps; both faults are aimed at the ladder
+       bench.
+     - the time of ``.ci/run``, stated in the README.
+   * - F6
+     - ``make regen-array`` on a fresh clone stopped with "cannot write build/rom/expected.txt".
+     - moderate
+     - The target makes its folder.
+     - run on a fresh clone with an empty HOME (``make regen-array``); the planted fault
+       ``tests/faults/bitline_capacitor_dropped.patch`` is built with it.
+   * - D1
+     - Unequal swing steps break the spread: steps of 1.61 and 1.51 give a spread of 2.09.
+     - serious
+     - Replica line set chosen by simulation of the whole path; three sets tried
+       (doc/notes/ladder_steps.md).
+     - rows ``ladder_k_min`` and ``ladder_k_max`` (codes 2-5, every corner) and the
+       swing_spread goal over the macro runs.
+   * - D2
+     - A 2 mV/ps stored-0 slope lands ff_hot on code 2 and ss_cold on code 1.
+     - serious
+     - Cell 0.42/1.5 um, about 47 fF on SL and the selected bitline.
+     - row ``ladder_slope``; trim_code printed by the macro bench at every corner and sample.
+   * - D3
+     - The energy budget left out the longer cell and the replica lines' loads.
+     - serious
+     - Quarter-size drivers into quarter loads for the replica lines and the copies; the split
+       run shows where the energy is.
+     - row energy_tt; ``make energy-split``.
+   * - D4
+     - The offset budget was too loose for the mean: a 7 mV mean costs 14 mV of margin.
+     - serious
+     - sigma <= 5 mV and abs(mean) <= 2 mV as project rows; RL built as a twin of SL and its
+       bitline, capacitor included.
+     - ``benches/sa_offset.sp`` rows ``sa_sigma_budget`` and ``sa_mean_budget`` at every
+       corner; the read_margin_mv goal.
+   * - D5
+     - The delayed start copied only part of the path it cancels, leaving about 70 ps at
+       ss_cold.
+     - serious
+     - The copy (``rom_timing``) holds the detector, the PB gate, the row gate and the driver,
+       each at its load or a quarter-size copy into a quarter load.
+     - ``benches/ladder.sp`` rows ``ladder_residual_min`` and ``ladder_residual_max`` at every
+       corner.

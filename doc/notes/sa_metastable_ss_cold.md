@@ -15,3 +15,11 @@ Fix (bench): the decision is read 3.2 ns after SAE (~20 time constants at ss_col
 still between logic levels then is taken as the flip itself, only inside the bracket of trials
 that read 0 and 1. Not fixed in the circuit: lower-Vt devices are outside the product's device
 set; the read path budget is met with signal.
+
+Seen again with the 4/1 pair and the 3/0.5 cross NMOS: at ss_cold, sample 29 stopped at the last
+trial. That trial was metastable with SL - RL 0.05 mV above the bracket's upper end, although
+its delta was 0.23 mV lower than that end's. SL - RL is not monotonic in delta below about
+0.1 mV, at the simulator's tolerance. Fix (bench): SL - RL is read by interpolation 20 ps before
+SAE crosses 10% of VDD, and a metastable trial that lies less than 0.2 mV outside the bracket
+gives the bracket's middle.
+

@@ -16,16 +16,20 @@ of devices, and by the offset shift for a 30 mV gate step on one device of each 
 
 Tried, 30 samples at tt unless noted:
 
-| pair | cross NMOS | cross PMOS | sigma, mV | 30 mV at ss_cold, ns | energy at tt, fJ |
+| pair | cross NMOS | cross PMOS | sigma, mV | 20 mV at ss_cold, ns | energy at tt, fJ |
 |---|---|---|---|---|---|
 | 3.0/1.0 | 1.2/0.35 | 0.84/0.15 | 6.98 | 0.83 | 149 |
-| 3.0/1.0 | 2.0/0.5 | 0.84/0.15 | 6.12 | 1.1 | 171 |
-| 4.0/1.0 | 3.0/0.5 | 1.0/0.3 | 4.74 (signoff) | 1.1 | 215 |
+| 3.0/1.0 | 2.0/0.5 | 0.84/0.15 | 6.12 | 1.11 | 171 |
+| 4.0/1.0 | 3.0/0.5 | 1.0/0.3 | 4.79 | 1.29 | 215 |
 
-A pair of W/L 12 (6.0/0.5, same area) lowered only the mux share (sensitivity about halved) and
-left the cross NMOS share as it was.
+A pair of W/L 12 (6.0/0.5, the same area) passed 0.46 of the cross NMOS offset to the input,
+against 0.44 for the 3.0/1.0 pair, so it was not run with mismatch.
 
-Fix: pair 4.0/1.0, cross NMOS 3.0/0.5, cross PMOS 1.0/0.3. The SA's own share is now about
-4 mV and the mux share 2.7 mV. A 2.0 um mux device would cut the mux share to about 1.2 mV,
-but it changes every line's capacitance and the column select's load, so it is left for the
-read window's next pass.
+Fix, partial: pair 4.0/1.0, cross NMOS 3.0/0.5, cross PMOS 1.0/0.3, the largest pair that the
+area budget allows. sa_offset, 30 samples a corner, gives sigma 4.73 mV at tt, 5.11 at ss_cold,
+5.26 at ff_hot, 5.56 at sf and 4.86 at fs, with means of -0.11 to -0.69 mV. At sf the mux
+device passes 0.20 of its offset to the input (0.11 at tt) and is the largest single share,
+about 3 mV. A 2.0 um mux device should about halve that share (lower resistance and a smaller offset), but it raised C(SL + BL) by 10% (47.9 to
+52.9 fF at sf), which moves the read window and the replica's ratio to the bitline, so it was
+not taken here. The SA resolves 26 mV in 1.10 ns at ss_cold, against 0.83 ns for 20 mV with
+the first cut's sizes, so a larger cross pair is no longer free either.
