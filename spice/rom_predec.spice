@@ -6,26 +6,23 @@ XiA4 A4 A4_N VDD VSS rom_inv
 XiA5 A5 A5_N VDD VSS rom_inv
 XiRF REFL REFL_N VDD VSS rom_inv
 
-* pa: static decode, started by the delayed start
-XnPA0 A4_N A5_N PA0_N VDD VSS rom_nand2
-XnPA1 A4   A5_N PA1_N VDD VSS rom_nand2
-XnPA2 A4_N A5   PA2_N VDD VSS rom_nand2
-XnPA3 A4   A5   PA3_N VDD VSS rom_nand2
+* pa: static decode gated off in reference reads, started by the delayed start
+XnPA0 A4_N A5_N REFL_N PA0_N VDD VSS rom_nand3
+XnPA1 A4   A5_N REFL_N PA1_N VDD VSS rom_nand3
+XnPA2 A4_N A5   REFL_N PA2_N VDD VSS rom_nand3
+XnPA3 A4   A5   REFL_N PA3_N VDD VSS rom_nand3
 XgPA0 WDC PA0_N PA0 VDD VSS rom_pagate
 XgPA1 WDC PA1_N PA1 VDD VSS rom_pagate
 XgPA2 WDC PA2_N PA2 VDD VSS rom_pagate
 XgPA3 WDC PA3_N PA3 VDD VSS rom_pagate
-XgPAR WDC VSS PAR VDD VSS rom_pagate
+XgPAR WDC REFL_N PAR VDD VSS rom_pagate
 
-* pb: static decode, ended by done
-XnR0 A2_N REFL_N A2R0_N VDD VSS rom_nand2
-XnR1 A2   REFL_N A2R1_N VDD VSS rom_nand2
-XiR0 A2R0_N A2R0 VDD VSS rom_inv
-XiR1 A2R1_N A2R1 VDD VSS rom_inv
-XnPB0 A3_N A2R0 PB0_N VDD VSS rom_nand2
-XnPB1 A3_N A2R1 PB1_N VDD VSS rom_nand2
-XnPB2 A3   A2R0 PB2_N VDD VSS rom_nand2
-XnPB3 A3   A2R1 PB3_N VDD VSS rom_nand2
+* pb: static decode, two gates from the address flops so that a new row is up before the
+* delayed start, ended by done
+XnPB0 A3_N A2_N PB0_N VDD VSS rom_nand2
+XnPB1 A3_N A2   PB1_N VDD VSS rom_nand2
+XnPB2 A3   A2_N PB2_N VDD VSS rom_nand2
+XnPB3 A3   A2   PB3_N VDD VSS rom_nand2
 XgPB0 DONE PB0_N PB0 VDD VSS rom_pbgate
 XgPB1 DONE PB1_N PB1 VDD VSS rom_pbgate
 XgPB2 DONE PB2_N PB2 VDD VSS rom_pbgate

@@ -4,28 +4,28 @@ K {}
 V {}
 S {}
 E {}
-T {p 1.0 each: address change, long before the start} 160 -120 0 0 0.2 0.2 {}
+T {p 3.0 each: a new row is up before the delayed start at ss_cold} 160 -120 0 0 0.2 0.2 {}
 T {n 3.0: wordline off, the timed edge} 160 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=M1
 L=0.15
-W=1.0
+W=3
 nf=1
 mult=1
-ad="'1.0*0.29'" pd="'2*(1.0+0.29)'"
-as="'1.0*0.29'" ps="'2*(1.0+0.29)'"
-nrd="'0.29/1.0'" nrs="'0.29/1.0'"
+ad="'3*0.29'" pd="'2*(3+0.29)'"
+as="'3*0.29'" ps="'2*(3+0.29)'"
+nrd="'0.29/3'" nrs="'0.29/3'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M2
 L=0.15
-W=1.0
+W=3
 nf=1
 mult=1
-ad="'1.0*0.29'" pd="'2*(1.0+0.29)'"
-as="'1.0*0.29'" ps="'2*(1.0+0.29)'"
-nrd="'0.29/1.0'" nrs="'0.29/1.0'"
+ad="'3*0.29'" pd="'2*(3+0.29)'"
+as="'3*0.29'" ps="'2*(3+0.29)'"
+nrd="'0.29/3'" nrs="'0.29/3'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
