@@ -1,4 +1,3 @@
-* sa_load: SL of one sense amplifier as in the macro, column 0 selected, precharged from VPRE
 .subckt sa_load SL MUX_N0 MUX_N1 MUX_N2 MUX_N3 PRE_N VPRE VDD VSS
 * column mux of one group
 Xm0 BL0 SL MUX_N0 VDD rom_mux

@@ -1,4 +1,3 @@
-* rom_colmux: 4:1 column mux, bit b is column 4b+s
 .subckt rom_colmux BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + SL0 SL1 SL2 SL3 MUX_N0 MUX_N1 MUX_N2 MUX_N3 VDD
 * bit 0

@@ -1,4 +1,3 @@
-* rom_precharge: line precharge, on while PRE_N is low
 .subckt rom_precharge BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + SL0 SL1 SL2 SL3 RL0 RL1 RL2 RL3 PRE_N VREF VDD VSS
 * SL: the all-on mux restores the bitlines too, so BL gets no device and SL+BL stays a twin of RL

@@ -1,4 +1,3 @@
-* rom_refline: dummy line of one sense amplifier, a twin of SL and its selected bitline
 .subckt rom_refline RL VDD VSS
 * the selected mux device's twin, always on
 Xmon RLB RL VSS VDD rom_mux

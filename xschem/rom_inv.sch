@@ -4,13 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {rom_inv: static decoder inverter (address and REF complements,
-predecode line drivers PA/PB). Load of a predecode line:
-4 row NAND2 inputs (~4 x 3.5 fF) + 2 fF wire, ~16 fF.} -220 -240 0 0 0.3 0.3 {}
-T {P 2.0/0.15: twice N for mobility;
-a PB line rises 10-90% in ~96 ps at tt
-(WLEN_D to PB ~110 ps, benches/rowdec.sp)} 60 -80 0 0 0.2 0.2 {}
-T {N 1.0/0.15: equal fall} 60 50 0 0 0.2 0.2 {}
+T {p 2.0: twice n for mobility} 60 -70 0 0 0.2 0.2 {}
+T {n 1.0: address and reference complements, a few gate loads} 60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M1
 L=0.15
 W=2.0

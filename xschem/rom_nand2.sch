@@ -4,14 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {rom_nand2: static decoder NAND2. In the row decoder A = PB (the
-late, timed input, on the nfet next to Y), B = PA (static); Y drives
-one rom_wldrv (~4.5 um of gate, ~7 fF). In the predecoder it drives
-one rom_inv.} -240 -260 0 0 0.3 0.3 {}
-T {P 1.0/0.15 each: one pfet pulls Y up
-(WL falls: read end), ~ an inverter's} 160 -120 0 0 0.2 0.2 {}
-T {N 1.5/0.15 each, 2-stack:
-Y falls 90-10% in ~55 ps into the driver (tt)} 60 100 0 0 0.2 0.2 {}
+T {p 1.0 each} 160 -120 0 0 0.2 0.2 {}
+T {n 1.5 each, 2-stack: predecode, one or two gate loads} 60 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M1
 L=0.15
 W=1.0
