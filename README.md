@@ -1,16 +1,18 @@
 # wander-rom
 
 wander-rom is a 256-bit mask-programmed NOR ROM macro for SKY130 (sky130A: nfet_01v8,
-pfet_01v8, res_high_po, cap_mim_m3_1, sky130_fd_sc_hd flops and latches): 64 words of 4 bits,
-one read a clock at 100 MHz, 1.62 to 1.98 V, -40 to 125 C. It holds boot constants and microcode
-patches beside a control processor.
+pfet_01v8, res_high_po, cap_mim_m3_1, sky130_fd_sc_hd flops and latches). It holds 64 words of
+4 bits, reads one word a clock at 100 MHz, and runs from 1.62 to 1.98 V over -40 to 125 C. It
+holds boot constants and microcode patches beside a control processor.
 
-Its read does not end after a fixed inverter delay. A replica bitline, discharged by a
+A read does not end after a fixed inverter delay. A replica bitline, discharged by a
 trim-selected set of always-on cells built like the data cells, trips a detector that ends the
-wordline and fires the sense amplifiers, so the bitline swing the sense amplifiers see tracks
-the cells and the lines over process, supply and temperature. A start-up search (`rom_trim`)
-picks the replica code: it steps the code up from the shortest pulse until the checkerboard
-reference row reads right twice, then adds one code of guard. A tester can force the code.
+wordline and fires the sense amplifiers. The data wordline starts late by a quarter-size copy of
+the path that ends it, so the data window equals the replica's window and the stored-0 swing
+tracks the cells and the lines over process, supply and temperature. A start-up search
+(`rom_trim`) picks the replica code: it steps the code up from the shortest window until the
+checkerboard reference row reads right twice, then adds one code of guard. A tester can force
+the code.
 
 ## Block diagram
 
@@ -25,35 +27,45 @@ reference row reads right twice, then adds one code of guard. A tester can force
  +---v----------v--------v---------v--------------------------------+-----------------+
  | rom_macro (spice/rom_macro.spice), transistors                                      |
  |  dfxtp x6 (A), START = toggle flop xor latch; dlxtn REF/TRIM open in precharge      |
- |  rom_predec -> rom_rowdec -> WL[15:0], WLREF  -> rom_array (generated, 17x16)       |
+ |  rom_predec: PA gated by WDC (delayed start), PB ended by DONE                      |
+ |  rom_rowdec -> WL[15:0], WLREF -> rom_array (generated, 17x16, a MIM per bitline)   |
  |  rom_colsel -> rom_colmux (4:1 PMOS) -> SL[3:0]; rom_precharge; rom_vref (0.9 VDD)  |
- |  rom_refline x4 (RL: dummy SL+BL from VREF) ; rom_sa x4 (StrongARM + latch) -> DOUT |
- |  rom_timing: rom_trimdec -> 6 replica groups (rom_replica) -> RBL -> rom_det (DONE) |
- |    WLEN = START.DONE_N ends the wordline; SAE = START.(DONE through a row-path copy)|
+ |  rom_refline x4 (RL: twin of SL and its bitline) ; rom_sa x4 (StrongARM) -> DOUT    |
+ |  rom_trimdec -> rom_timing: 7 replica lines -> RBL -> detector and DONE latch;      |
+ |    WDC = quarter copy of detector, PB gate, row gate, driver; SAE after a copy line |
  +-------------------------------------------------------------------------------------+
 ```
 
 ## Results
 
-Every figure comes from `signoff` runs of the benches below on the schematic netlists
-(xschem leaf cells with junction areas and estimated wire loads, SPICE above them); nothing is
-drawn or extracted yet. "Pending" rows are listed, with their reasons, in `signoff/pending`.
+Every figure comes from `signoff run signoff/wander_rom.toml` on the schematic netlists (xschem
+leaf cells with junction areas and estimated wire loads, SPICE above them), commit f778466.
+Nothing is drawn or extracted yet. Rows not met are listed, with their reasons, in
+`signoff/pending`.
 
-| row | limit | figure (run: bench, corner, netlist) | status |
+| row | limit | figure (bench, corner, netlist) | status |
 |---|---|---|---|
-| bit errors, search then 64 words at 100 MHz | 0 at every corner | 0 at tt, ss_cold, ff_hot, sf, fs and 5 mismatch samples at tt (macro, schematic) | met |
-| search landing | codes 2-5 | trim_code 3 at tt (first pass at code 2); 1 at ss_cold and sf (macro, schematic) | tt met; listed |
-| access time at typical | <= 2.5 ns | 1.54 ns (macro, tt, schematic) | met |
-| access time at 1.62 V, -40 C, ss | <= 5.0 ns (stretch 3.5) | 2.35 ns (macro, ss_cold, schematic; not yet extracted) | met on the schematic |
-| energy per read at tt | <= 1.5 pJ | 3.56 pJ (macro, tt, schematic) | pending |
-| worst signal at SAE | >= 50 mV | -70 mV at ss_cold, -2 mV at tt (macro, schematic) | pending |
-| SA offset sigma / mean | read margin budget | sigma 3.1-3.3 mV, mean -1.1 to -0.1 mV (sa_offset, 30 samples, 5 corners, schematic) | met |
-| read margin | >= 50 mV | -86 mV: worst signal less abs(mean) and 4.5 sigma of offset (goal over the runs above) | pending |
-| swing spread | <= 2.0 (stretch 1.5) | 663 / 24 mV = 27 (macro, ff_hot / ss_cold, schematic) | pending |
-| swing step at the landing codes | [1.50, 1.64] (project row) | 1.04-1.30 min, 1.26-1.51 max (ladder, 5 corners, schematic) | min pending |
+| bit errors, search then 64 words at 100 MHz | 0 | 0 at tt, ss_cold, ff_hot, sf, fs and in 5 mismatch samples at tt (macro, schematic) | met |
+| search landing (trim_code = first pass + 1) | first pass on codes 2-5 | trim_code 4 at tt, ff_hot, fs and the 5 samples; 3 at ss_cold and sf (macro, schematic) | met |
+| access time at typical | <= 2.5 ns | 2.31 ns, samples up to 2.34 ns (macro, tt, schematic) | met |
+| access time at 1.62 V, -40 C, ss | <= 5.0 ns (stretch 3.5) | 3.20 ns (macro, ss_cold, schematic; not extracted) | met on the schematic |
+| energy per read at tt | <= 1.5 pJ | 4.02 pJ (macro, tt, schematic); split in doc/notes/energy_split.md | pending, out of reach |
+| worst signal at SAE | >= 50 mV | 95 mV at ss_cold, 174 mV at tt (macro, schematic) | met |
+| stored-0 swing at SAE | reported | 236 to 371 mV over the five corners (macro, schematic) | |
+| swing spread | <= 2.0 (stretch 1.5) | 371 / 236 mV = 1.57 (macro, ff_hot / ss_cold, schematic) | met |
+| SA offset sigma, mean | <= 33 mV, within 148 mV | sigma 4.7-5.6 mV, mean -0.7 to -0.1 mV (sa_offset, 30 samples, 5 corners, schematic) | met |
+| read margin | >= 50 mV | 69 mV: worst signal less abs(mean) and 4.5 sigma | met |
+| SA offset budget (project) | sigma <= 5 mV, abs(mean) <= 2 mV | sigma 5.1-5.6 mV at ss_cold, ff_hot, sf | sigma pending |
+| swing step over codes 2-5 (project) | 1.50 to 1.56 | 1.18 to 1.63 over the corners (ladder, schematic) | pending |
+| stored-0 slope (project) | <= 1.2 mV/ps | 0.73 mV/ps at ff_hot (ladder, schematic) | met |
+| replica window, codes 2-5 (project) | >= 150 ps | 288 ps at ff_hot (ladder, schematic) | met |
+| trip to wordline fall (project) | <= 200 ps at tt | 221 ps (ladder, tt, schematic) | pending |
+| residual of the window (project) | 0 to 0.12 | 0.008 (fs) to 0.124 (sf) (ladder, schematic) | max pending |
+| SAE after the wordline is off (project) | 0 to 100 ps | 19 ps (ff_hot) to 105 ps (ss_cold) (ladder, schematic) | max pending |
+| lowest bitline and RBL (project) | >= -50 mV | +189 mV and +29 mV at sf (ladder, schematic) | met |
 | model against the extracted macro | within 10 % | model not built | pending |
 | logic reset test | 0 unknown outputs | 0 (logic, Icarus) | met |
-| logic bench around the model, flow | 0 failures; no violation, no negative slack | not built (stub bench 9 of 9 passed) | pending |
+| logic bench around the model, flow | 0 failures; no violation, no negative slack | not built | pending |
 | area | reported | no layout yet | pending |
 
 ## Commands
@@ -61,31 +73,30 @@ drawn or extracted yet. "Pending" rows are listed, with their reasons, in `signo
     make          # netlist the leaf cells (xschem), check the generated array, build the logic's co-simulation models
     make check    # the project's own tests, then `signoff run` on each configuration in signoff/
 
-The project's own tests (`make test`): the array generator (drain and gate counts, bad code
-files), the macro bench's measurement (`benches/macro_measure.ctl` and
-`benches/macro_post.tcl`) and the ladder bench's (`benches/ladder_measure.ctl`) on stand-ins
-with known waveforms, rom_trim's self-checking and reset benches in Icarus, and both d_cosim
-models in one ngspice run. Each ends with a line 'N passed, N failed'.
+The project's own tests (`make test`) cover the array generator (drain, gate and capacitor
+counts, bad code files), the macro and ladder benches' measurement blocks on stand-ins with
+known waveforms, rom_trim's self-checking and reset benches in Icarus, and both d_cosim models in
+one ngspice run. Each ends with a line 'N passed, N failed'. Records made outside CI are
+`make crossings` (doc/crossings.md) and `make energy-split` (doc/notes/energy_split.md).
 
-`make check` is the test command; `.ci/run` installs what is missing, runs it from a clean
-clone and prints `signoff/pending`. A whole `signoff run` takes about an hour on 8 cores (each
-macro run simulates ~1.4 us of the whole macro on transistors, about 15 minutes on one thread).
+`make check` is the test command. `.ci/run` installs what is missing, runs it from a clean clone
+with an empty HOME and prints `signoff/pending`. A whole `signoff run` of signoff/wander_rom.toml took 34 minutes on 8 cores (one macro run about 10 minutes on one thread, ten of them in two waves).
 
-The project needs `signoff`, the sign-off command installed on this machine: it judges every
-row of the specification (its locked limits are `signoff/wander_rom.limits.toml`). Only a last
-line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
+The project needs `signoff`, the sign-off command installed on this machine. It judges every row
+of the specification, whose locked limits are `signoff/wander_rom.limits.toml`. Only a last line
+of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
 `signoff/pending`.
 
 ## Files
 
 | folder | what |
 |---|---|
-| xschem/ | leaf cells (hand-drawn xschem schematics; sizes explained beside the devices) |
-| spice/ | blocks above the leaves, hand-written SPICE; `rom_array.spice` is generated |
-| rom/ | `gen_array.tcl`: code file -> array netlist and expected data |
+| xschem/ | leaf cells, xschem schematics with the reasons for their sizes beside the devices; rom_timing and rom_sa are single leaves |
+| spice/ | blocks above the leaves, hand-written SPICE; `rom_array.spice` is generated by `rom/gen_array.tcl` |
+| rom/ | `gen_array.tcl`: code file to array netlist and expected data |
 | rtl/ | `rom_trim.sv`, the start-up search |
 | tb/ | Icarus benches of rom_trim, the d_cosim wrappers, the bench driver |
-| benches/ | ngspice benches: macro, ladder, sa_offset, rowdec; post scripts |
+| benches/ | ngspice benches (macro, ladder, sa_offset, rowdec, energy_split), post scripts, the plain-run driver |
 | signoff/ | the sign-off configuration, the locked limits, the pending list |
 | tests/ | the project's own tests; tests/cases (test inputs), tests/faults (planted faults) |
-| doc/ | datasheet, design review table, notes on design failures |
+| doc/ | datasheet, design review table, crossings, notes on design failures, plots |

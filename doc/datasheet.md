@@ -1,9 +1,21 @@
 # wander-rom datasheet
 
-256-bit mask-programmed NOR ROM for SKY130 (sky130A), 64 words x 4 bits, one read per clock,
-replica-bitline read timing trimmed by a start-up search. Status: first cut, schematic level
-(xschem leaf cells with junction areas and estimated wire loads; no layout yet). Figures not
-yet met are listed in `signoff/pending` and marked below.
+wander-rom is a 256-bit mask-programmed NOR ROM for SKY130 (sky130A), 64 words of 4 bits, one
+read a clock. Its read window is set by a replica bitline, trimmed by a start-up search, and the
+data wordline starts late by a quarter-size copy of the path that ends it. All figures are from
+the schematic netlists (xschem leaf cells with junction areas and estimated wire loads); the
+core is not drawn yet. Figures not met are listed in `signoff/pending`.
+
+## Block diagram
+
+The macro (`spice/rom_macro.spice`) registers the address and enable on the rising clock edge.
+START rises a flop delay after the edge and ends precharge. The replica lines rise at once; the
+data rows start when WDC, a quarter-size copy of the detector, PB gate, row gate and wordline
+driver, falls. The selected replica cells discharge RBL; the detector sets DONE, which ends the
+PB line and so the data wordline, and ends the replica lines. SAE fires once a quarter-size copy
+line of the wordline's fall is low and DONE is latched. The four StrongARM sense amplifiers
+compare SL with RL, a dummy line sampled from VREF (0.9 VDD). The clock's falling edge ends the
+read and starts precharge.
 
 ## Pins
 
@@ -39,55 +51,70 @@ for a first pass at code c.
 
 ## Conditions
 
-VDD 1.62 to 1.98 V, -40 to 125 C, 100 MHz. Corners judged: tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C, res/cap high), ff_hot (ff, 1.98 V, 125 C, res/cap low), sf (1.62 V, -40 C), fs
-(1.98 V, 125 C). Sense-amplifier offset is untrimmed.
+VDD 1.62 to 1.98 V, -40 to 125 C, 100 MHz, 50 % duty. Corners judged: tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -40 C, res/cap high), ff_hot (ff, 1.98 V, 125 C, res/cap low), sf (1.62 V, -40 C),
+fs (1.98 V, 125 C). Sense-amplifier offset is untrimmed. The crossings of the ranges are run
+outside CI (doc/crossings.md).
+
+## Timing
+
+| figure | tt | ss_cold | ff_hot | sf | fs | run |
+|---|---|---|---|---|---|---|
+| access, clock 50 % to the last toggling DOUT bit 50 % (ns) | 2.31 | 3.20 | 1.85 | 2.79 | 2.18 | macro, schematic |
+| trim code chosen by the search | 4 | 3 | 4 | 3 | 4 | macro, schematic |
+| replica window at the shortest landing code (ps) | 335 | 450 | 288 | 355 | 359 | ladder, schematic |
+| trip to data wordline fall, longest (ps) | 221 | 345 | 164 | 299 | 196 | ladder, schematic |
+
+The macro's inputs are launched by rom_trim on the falling edge, so they have half a period
+(5 ns) of setup and hold at the macro's flops. DOUT changes only in an enabled read, an access
+time after the rising edge, and holds otherwise.
+
+## Trim interface
+
+TRIM = c selects a set of replica lines; the code's replica strength falls from c = 0 (about 13
+cells) to c = 7 (two cells, each under an always-on cell), with steps of about 1.5 (table in
+`spice/rom_trimdec.spice`). The search reads the four reference words twice at each code from 0
+up, keeps the first passing code plus one, and raises ready; trim_fail rises when no code
+below 7 passes. A tester can force the code with trim_force and trim_in once ready is high.
 
 ## Figures
 
-| row | limit | figure (run: bench, corner, netlist) | status |
+| row | limit | figure (bench, corner, netlist) | status |
 |---|---|---|---|
-| bit errors, search then 64 words at 100 MHz | 0 at every corner | 0 at tt, ss_cold, ff_hot, sf, fs and 5 mismatch samples at tt (macro, schematic) | met |
-| search landing | codes 2-5 | trim_code 3 at tt (first pass at code 2); 1 at ss_cold and sf (macro, schematic) | tt met; listed |
-| access time at typical | <= 2.5 ns | 1.54 ns (macro, tt, schematic) | met |
-| access time at 1.62 V, -40 C, ss | <= 5.0 ns (stretch 3.5) | 2.35 ns (macro, ss_cold, schematic; not yet extracted) | met on the schematic |
-| energy per read at tt | <= 1.5 pJ | 3.56 pJ (macro, tt, schematic) | pending |
-| worst signal at SAE | >= 50 mV | -70 mV at ss_cold, -2 mV at tt (macro, schematic) | pending |
-| SA offset sigma / mean | read margin budget | sigma 3.1-3.3 mV, mean -1.1 to -0.1 mV (sa_offset, 30 samples, 5 corners, schematic) | met |
-| read margin | >= 50 mV | -86 mV: worst signal less abs(mean) and 4.5 sigma of offset (goal over the runs above) | pending |
-| swing spread | <= 2.0 (stretch 1.5) | 663 / 24 mV = 27 (macro, ff_hot / ss_cold, schematic) | pending |
-| swing step at the landing codes | [1.50, 1.64] (project row) | 1.04-1.30 min, 1.26-1.51 max (ladder, 5 corners, schematic) | min pending |
-| model against the extracted macro | within 10 % | model not built | pending |
-| logic reset test | 0 unknown outputs | 0 (logic, Icarus) | met |
-| logic bench around the model, flow | 0 failures; no violation, no negative slack | not built (stub bench 9 of 9 passed) | pending |
-| area | reported | no layout yet | pending |
+| bit errors, search then 64 words at 100 MHz | 0 | 0 at every corner and in 5 mismatch samples at tt (macro, schematic) | met |
+| access at typical | <= 2.5 ns | 2.31 ns, samples up to 2.34 ns (macro, tt, schematic) | met |
+| access at 1.62 V, -40 C, ss | <= 5.0 ns (stretch 3.5) | 3.20 ns (macro, ss_cold, schematic) | met on the schematic |
+| energy per read at tt | <= 1.5 pJ | 4.02 pJ (macro, tt, schematic) | pending, out of reach (doc/notes/energy.md) |
+| worst signal at SAE | >= 50 mV | 95 mV (macro, ss_cold, schematic) | met |
+| swing spread | <= 2.0 (stretch 1.5) | 1.57 (macro, ff_hot over ss_cold, schematic) | met, stretch not met |
+| SA offset sigma, mean | <= 33 mV, within 148 mV | 4.7-5.6 mV, -0.7 to -0.1 mV (sa_offset, 30 samples a corner, schematic) | met |
+| read margin | >= 50 mV | 69 mV (goal over the rows above) | met |
+| model agreement | within 10 % | model not built | pending |
 
-Notes on the figures:
-- Swing and signal are sampled when SAE crosses VDD/2, which already holds part of the
-  sense amplifier's common-mode kick on both SL and RL, and in this cut the sense enable fires
-  before the data wordline is fully off (ladder bench: sae_after_wl_off_ps < 0), so the lines
-  are still falling while the latch resolves. The reads are right at every corner, but the
-  signal at SAE is not yet the 50 mV the specification asks: see signoff/pending.
-- Energy is per read of the 64-word train at 100 MHz (two disabled cycles included), from the
-  macro's own supply, divider current included.
+Energy is per read of the 64-word train at 100 MHz (two disabled cycles included), from the
+macro's own supply, divider current included. Its split by supply branch at tt is rom_timing
+1.42 pJ, rom_predec 0.49, rom_rowdec with the wordline 0.31, four SAs 0.90, flops and latches
+0.44, precharge and lines 0.20, column select and mux 0.17, divider 0.15 (energy_split,
+schematic).
 
 ## Plots
 
+The plots are generated by `doc/plots/plot_figures.py` from the sign-off run.
+
 ![stored-0 swing against trim code](plots/ladder_swing.png)
 
-Stored-0 swing at SAE against the trim code (benches/ladder.sp, five corners, schematic).
+Stored-0 swing at SAE against the trim code (ladder, five corners, schematic).
 
 ![access time at each corner](plots/access_corners.png)
 
-Access time, clock 50 % to the last toggling DOUT bit 50 % (benches/macro.sp, five corners,
-schematic).
+Access time at each corner (macro, five corners, schematic).
 
 ![swing and signal at each corner](plots/swing_signal_corners.png)
 
-Smallest and largest stored-0 swing and the worst signal at SAE over the 64 words
-(benches/macro.sp, five corners, schematic).
+Smallest and largest stored-0 swing and the worst signal at SAE over the 64 words (macro, five
+corners, schematic).
 
 ## Area
 
-Not drawn yet: rom_sa and rom_timing are to be drawn in Magic (area rows area_sa, area_timing
-are pending).
+Not drawn yet: rom_sa and rom_timing are to be drawn in Magic (rows area_sa and area_timing are
+pending).
