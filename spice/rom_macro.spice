@@ -19,7 +19,6 @@ xlt1 TRIM1 PRE_N VSS VSS VDD VDD TRL1 sky130_fd_sc_hd__dlxtn_1
 xlt2 TRIM2 PRE_N VSS VSS VDD VDD TRL2 sky130_fd_sc_hd__dlxtn_1
 * timing path
 xtdec TRL0 TRL1 TRL2 EN0 EN1 EN2 EN3 EN4 EN5 EN6 VDD VSS rom_trimdec
-* done is called trip at this level: the word done ends a loop in ngspice control blocks
 xtim START EN0 EN1 EN2 EN3 EN4 EN5 EN6 PRE_N TRIP WDC SAE RBL VDD VSS rom_timing
 
 * rows

@@ -46,10 +46,9 @@ Xd14 WLB14 WL14 VDD VSS rom_wldrv
 Xn15 PB3 PA3 WLB15 VDD VSS rom_rowg
 Xd15 WLB15 WL15 VDD VSS rom_wldrv
 
-* reference row
+* reference row, pbref and par carry four row gates as pb and pa lines do
 XnREF PBREF PAR WLBREF VDD VSS rom_rowg
 XdREF WLBREF WLREF VDD VSS rom_wldrv
-* reference row: pbref and par carry four row gates, as pb and pa lines do
 XnREFD0 PBREF VSS NREFD0 VDD VSS rom_rowg
 XnREFD1 PBREF VSS NREFD1 VDD VSS rom_rowg
 XnREFD2 PBREF VSS NREFD2 VDD VSS rom_rowg
