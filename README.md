@@ -80,7 +80,7 @@ one ngspice run. Each ends with a line 'N passed, N failed'. Records made outsid
 `make crossings` (doc/crossings.md) and `make energy-split` (doc/notes/energy_split.md).
 
 `make check` is the test command. `.ci/run` installs what is missing, runs it from a clean clone
-with an empty HOME and prints `signoff/pending`. A whole `signoff run` of signoff/wander_rom.toml took 34 minutes on 8 cores (a macro run took 12 to 16 minutes on one thread beside the other runs, ten of them in two waves). The whole of `.ci/run` on a clean clone with an empty HOME took 34 minutes on 8 cores.
+with an empty HOME and prints `signoff/pending`. A whole `signoff run` of signoff/wander_rom.toml took 34 minutes on 8 cores (a macro run took 12 to 16 minutes on one thread beside the other runs, ten of them in two waves). The whole of `.ci/run` on a clean clone with an empty HOME took 34 and 39 minutes on 8 cores in two runs.
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row
 of the specification, whose locked limits are `signoff/wander_rom.limits.toml`. Only a last line
