@@ -9,8 +9,8 @@ LEAF_NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all leaves array check test signoff clean
-all: leaves array logic
+.PHONY: all leaves array layout check test signoff clean
+all: leaves array layout logic
 
 # xschem wants a .xschem folder under HOME; runs that start together need undo in memory
 leaves: $(LEAF_NETLISTS)
@@ -32,6 +32,17 @@ $(BUILD)/rom/expected.txt: rom/gen_array.tcl $(CODE)
 regen-array:
 	@mkdir -p $(BUILD)/rom
 	tclsh rom/gen_array.tcl $(CODE) spice/rom_array.spice $(BUILD)/rom/expected.txt
+
+# drawn blocks: each layout/CELL.tcl is run by Magic in build/layout and writes CELL.gds there
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
+layout: $(LAYOUTS)
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && rm -f $*.gds && \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null > $*.magic.log 2>&1 || \
+	  { tail -20 $*.magic.log; exit 1; }
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 $(BUILD)/layout/$*.magic.log; exit 1; }
 
 include mk/logic.mk
 include mk/outside_ci.mk

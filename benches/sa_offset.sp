@@ -47,8 +47,8 @@ let nstep = 0
 * SAE's second rise past 10% of VDD must be in the run; SL - RL is read 20 ps before it and the
 * decision 3.2 ns after it, just before SAE falls; the low end must read 0 and the high end 1
 * a level between logic levels 3.2 ns after SAE is a latch still metastable: that input is the
-* flip itself inside the bracket of trials that read 0 and 1; within 0.2 mV outside it (SL - RL
-* is not monotonic in delta below about 0.1 mV) the bracket's middle is taken
+* flip itself inside the bracket of trials that read 0 and 1; within 2 mV outside it (SL - RL
+* read before SAE scatters by up to 0.5 mV on the extracted cell) the bracket's middle is taken
 * comments stay outside the loop, where they broke $& substitution
 while nstep < 11
   if nstep = 0
@@ -108,11 +108,11 @@ while nstep < 11
       let fails = fails + 1
       break
     end
-    if vd lt vlo - 0.2e-3
+    if vd lt vlo - 2e-3
       let fails = fails + 1
       break
     end
-    if vd gt vhi + 0.2e-3
+    if vd gt vhi + 2e-3
       let fails = fails + 1
       break
     end

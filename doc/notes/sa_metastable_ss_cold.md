@@ -23,3 +23,13 @@ its delta was 0.23 mV lower than that end's. SL - RL is not monotonic in delta b
 SAE crosses 10% of VDD, and a metastable trial that lies less than 0.2 mV outside the bracket
 gives the bracket's middle.
 
+
+Seen a third time with the drawn and extracted cell: at ss_cold sample 26 and sf sample 22 the
+last trial was metastable with SL - RL 0.22 to 0.25 mV above the bracket, whose two ends were
+themselves out of order by 0.02 mV (sf sample 22: delta 8.44 mV read 0 at 4.246 mV, 8.91 mV
+read 1 at 4.228 mV, 8.67 mV metastable at 4.475 mV). The extracted wiring couples SAE's edge
+into SL and RL, and the level read 20 ps before SAE moves by a few tenths of a millivolt from
+trial to trial. At ss_cold sample 26 the two ends were out of order by 0.33 mV (delta 9.38 mV read 1 at
+4.19 mV, 8.91 mV read 0 at 4.52 mV). Fix (bench): the window outside the bracket is 2 mV, four
+times the scatter seen; the offset is then the bracket's middle, within the scatter of the
+flip.
