@@ -252,21 +252,22 @@ foreach d {XP5 XP7 XP9} {vw m1 [cx $d [expr {$d eq "XP5" ? 0 : 1}]] $yvdd [expr 
 foreach d {XP6 XP8 XP10} {vw m1 [cx $d [expr {$d eq "XP6" ? 0 : 1}]] $yvdd [expr {$yp - 0.2}] 0.23}
 
 # output: inverters at the ends, nor latch between them, one column a gate
-# dout pull-up stack 1.0, the rest minimum, as in the schematic
-set yp2 -12.3
-set yn2 -14.3
+# sizes as in the schematic: inverter p 2.5, pull-ups on rn and sn 2.5 (equal loads), pull-downs 1.0
+# p row centred to keep the stacks' top pads under their internal nodes' straps
+set yp2 -13.05
+set yn2 -16.1
 set cols {-4.0 -2.4 -0.8 0.8 2.4 4.0}
-foreach {p n w} {XP13 XN14 0.42 XP15 XN17 1.0 XP16 XN18 1.0 XP20 XN22 0.42 XP19 XN21 0.42 XP11 XN12 0.42} x $cols {
-    dev $p pfet_01v8 $x $yp2 $w 0.15 1
-    dev $n nfet_01v8 $x $yn2 0.42 0.15 1
+foreach {p n wp wn} {XP13 XN14 2.5 0.42 XP15 XN17 2.5 1.0 XP16 XN18 2.5 0.42 XP20 XN22 0.42 0.42 XP19 XN21 2.5 1.0 XP11 XN12 2.5 0.42} x $cols {
+    dev $p pfet_01v8 $x $yp2 $wp 0.15 1
+    dev $n nfet_01v8 $x $yn2 $wn 0.15 1
     vw li $x [gy $n t] [gy $p b] 0.17
 }
 # supplies: p sources to the rail above, n sources to the rail below
-set yvss2 -15.9
+set yvss2 -17.7
 rail $yvss2 p
 foreach {d k} {XP13 0 XP15 0 XP19 1 XP11 1} {vw m1 [cx $d $k] $yvdd [cy $d] 0.23}
 foreach {d k} {XN14 0 XN17 0 XN18 1 XN22 0 XN21 1 XN12 1} {vw m1 [cx $d $k] $yvss2 [cy $d] 0.23}
-set ym -13.45
+set ym -15.05
 # rn and sn: straight straps, then to the next gate column
 foreach {p n g} {XP13 XN14 XP15 XP11 XN12 XP19} {
     set k [expr {$p eq "XP13" ? 1 : 0}]
@@ -283,7 +284,7 @@ hw m1 [expr {[cx XP20 1] - 0.115}] [expr {[cx XP19 0] + 0.115}] $yx 0.14
 vw m1 [cx XP20 1] $yx [cy XP20] 0.23
 vw m1 [cx XP19 0] $yx [cy XP19] 0.23
 # dout: p drain down, jog, n drains joined below the row
-set yj -15.25
+set yj -17.05
 vw m1 [cx XP16 1] $ym [cy XP16] 0.23
 hw m1 [cx XP16 1] [cx XN18 0] $ym 0.23
 vw m1 [cx XN18 0] $ym [cy XN18] 0.23
@@ -331,9 +332,9 @@ foreach y [list [expr {$ya + 0.65}] [expr {$yb - 0.65}]] {
 }
 
 # wells: pull-ups and the output pmos in one nwell
-r nwell [expr {-$xe}] -13.3 $xe -7.9
+r nwell [expr {-$xe}] -14.9 $xe -7.9
 
-set ybot -16.3
+set ybot -18.1
 pin DOUT m2 [expr {[cx XN18 0] - 0.1}] $ybot [expr {[cx XN18 0] + 0.1}] [expr {$ybot + 0.3}]
 vw m2 [cx XN18 0] $ybot $yj 0.2
 pin VSS m1 [expr {-$xe}] [expr {$yvss1 - 0.2}] [expr {-$xe + 0.4}] [expr {$yvss1 + 0.2}]

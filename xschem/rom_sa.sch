@@ -10,8 +10,8 @@ T {pair 4.0/1.0 (4 um2): 2.6 mV sigma a pair} -420 320 0 0 0.2 0.2 {}
 T {cross nmos 3.0/0.5: half its offset reaches the input, short l mismatches worst} 260 70 0 0 0.2 0.2 {}
 T {cross pmos 1.0/0.3: a tenth of its offset reaches the input} 260 -110 0 0 0.2 0.2 {}
 T {reset 0.42: back within the precharge} -700 -130 0 0 0.2 0.2 {}
-T {equal inverters 0.42/0.42: trip below the loser's dip, same load on outn and outp} 760 -150 0 0 0.2 0.2 {}
-T {nor latch: dout stack 1.0 for a dfxtp d pin + 5 fF, the rest minimum} 1260 -300 0 0 0.2 0.2 {}
+T {equal inverters p 2.5 n 0.42: fast rise of sn/rn, trip 0.53 vdd still below the loser's dip (0.65 vdd), same load on outn and outp} 760 -150 0 0 0.2 0.2 {}
+T {nor latch: dout stack 2.5, pull-downs on rn and sn 1.0, for a dfxtp d pin + 5 fF; sn's pmos 2.5 as rn's: equal loads on sn and rn} 1260 -300 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=SL}
 C {devices/ipin.sym} -400 -570 0 0 {name=p2 lab=RL}
 C {devices/ipin.sym} -400 -540 0 0 {name=p3 lab=SAE}
@@ -196,12 +196,12 @@ C {devices/lab_pin.sym} 420 180 0 1 {name=lM10u sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 420 150 0 1 {name=lM10b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -50 0 0 {name=M11
 L=0.15
-W=0.42
+W=2.5
 nf=1
 mult=1
-ad="'0.42*0.29'" pd="'2*(0.42+0.29)'"
-as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
-nrd="'0.29/0.42'" nrs="'0.29/0.42'"
+ad="'2.5*0.29'" pd="'2*(2.5+0.29)'"
+as="'2.5*0.29'" ps="'2*(2.5+0.29)'"
+nrd="'0.29/2.5'" nrs="'0.29/2.5'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -228,12 +228,12 @@ C {devices/lab_pin.sym} 820 130 0 1 {name=lM12u sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 100 0 1 {name=lM12b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -50 0 0 {name=M13
 L=0.15
-W=0.42
+W=2.5
 nf=1
 mult=1
-ad="'0.42*0.29'" pd="'2*(0.42+0.29)'"
-as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
-nrd="'0.29/0.42'" nrs="'0.29/0.42'"
+ad="'2.5*0.29'" pd="'2*(2.5+0.29)'"
+as="'2.5*0.29'" ps="'2*(2.5+0.29)'"
+nrd="'0.29/2.5'" nrs="'0.29/2.5'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -260,12 +260,12 @@ C {devices/lab_pin.sym} 1020 130 0 1 {name=lM14u sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 100 0 1 {name=lM14b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=M15
 L=0.15
-W=1.0
+W=2.5
 nf=1
 mult=1
-ad="'1.0*0.29'" pd="'2*(1.0+0.29)'"
-as="'1.0*0.29'" ps="'2*(1.0+0.29)'"
-nrd="'0.29/1.0'" nrs="'0.29/1.0'"
+ad="'2.5*0.29'" pd="'2*(2.5+0.29)'"
+as="'2.5*0.29'" ps="'2*(2.5+0.29)'"
+nrd="'0.29/2.5'" nrs="'0.29/2.5'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -276,12 +276,12 @@ C {devices/lab_pin.sym} 1320 -170 0 1 {name=lM15u sig_type=std_logic lab=XQ}
 C {devices/lab_pin.sym} 1320 -200 0 1 {name=lM15b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -50 0 0 {name=M16
 L=0.15
-W=1.0
+W=2.5
 nf=1
 mult=1
-ad="'1.0*0.29'" pd="'2*(1.0+0.29)'"
-as="'1.0*0.29'" ps="'2*(1.0+0.29)'"
-nrd="'0.29/1.0'" nrs="'0.29/1.0'"
+ad="'2.5*0.29'" pd="'2*(2.5+0.29)'"
+as="'2.5*0.29'" ps="'2*(2.5+0.29)'"
+nrd="'0.29/2.5'" nrs="'0.29/2.5'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -292,12 +292,12 @@ C {devices/lab_pin.sym} 1320 -20 0 1 {name=lM16u sig_type=std_logic lab=DOUT}
 C {devices/lab_pin.sym} 1320 -50 0 1 {name=lM16b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=M17
 L=0.15
-W=0.42
+W=1.0
 nf=1
 mult=1
-ad="'0.42*0.29'" pd="'2*(0.42+0.29)'"
-as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
-nrd="'0.29/0.42'" nrs="'0.29/0.42'"
+ad="'1.0*0.29'" pd="'2*(1.0+0.29)'"
+as="'1.0*0.29'" ps="'2*(1.0+0.29)'"
+nrd="'0.29/1.0'" nrs="'0.29/1.0'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -324,12 +324,12 @@ C {devices/lab_pin.sym} 1520 130 0 1 {name=lM18u sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 100 0 1 {name=lM18b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=M19
 L=0.15
-W=0.42
+W=2.5
 nf=1
 mult=1
-ad="'0.42*0.29'" pd="'2*(0.42+0.29)'"
-as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
-nrd="'0.29/0.42'" nrs="'0.29/0.42'"
+ad="'2.5*0.29'" pd="'2*(2.5+0.29)'"
+as="'2.5*0.29'" ps="'2*(2.5+0.29)'"
+nrd="'0.29/2.5'" nrs="'0.29/2.5'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -356,12 +356,12 @@ C {devices/lab_pin.sym} 1820 -20 0 1 {name=lM20u sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 1820 -50 0 1 {name=lM20b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 100 0 0 {name=M21
 L=0.15
-W=0.42
+W=1.0
 nf=1
 mult=1
-ad="'0.42*0.29'" pd="'2*(0.42+0.29)'"
-as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
-nrd="'0.29/0.42'" nrs="'0.29/0.42'"
+ad="'1.0*0.29'" pd="'2*(1.0+0.29)'"
+as="'1.0*0.29'" ps="'2*(1.0+0.29)'"
+nrd="'0.29/1.0'" nrs="'0.29/1.0'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
