@@ -1,10 +1,12 @@
 * macro bench: supply ramp, start-up search, then 64 words at 100 MHz with two disabled cycles
-.param tclk=10n tramp=60n tstop=2.5u settled=0 tmax=100p
+.param tclk=10n tramp=60n tstop=2.5u settled=0 tmax=1n
 .csparam c_vdd_p={vdd}
 .csparam c_tclk={tclk}
 .csparam c_tstop_p={tstop}
 .csparam c_tmax={tmax}
-.option method=gear klu
+* trap: gear's figures within 6 ps and 3 mV on a quarter fewer time points; every edge still
+* shrinks the step, so a 1 ns bound only lets steps grow in the quiet part of a cycle
+.option method=trap klu
 
 * settled = 1 starts from a settled supply instead of the ramp from 0 V
 VDDM vddm_s 0 PWL(0 {settled*vdd} {tramp} {vdd})

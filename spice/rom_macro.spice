@@ -9,7 +9,7 @@ xfa5 CLK A5 VSS VSS VDD VDD AQ5 sky130_fd_sc_hd__dfxtp_1
 * enable toggle: start = tq xor tl rises one gate after the address flops
 xen CEN_N VSS VSS VDD VDD EN sky130_fd_sc_hd__inv_1
 xtd TQ EN VSS VSS VDD VDD TD sky130_fd_sc_hd__xor2_1
-xftq CLK TD VSS VSS VDD VDD TQ sky130_fd_sc_hd__dfxtp_1
+xftq CLK TD VSS VSS VDD VDD TQ sky130_fd_sc_hd__dfxtp_4  $ x4: tq drives the xor2_4 that makes start
 xltl TQ CLK VSS VSS VDD VDD TL sky130_fd_sc_hd__dlxtn_1
 xst TQ TL VSS VSS VDD VDD START sky130_fd_sc_hd__xor2_4  $ x4: start carries the drawn timing block's wire and two inverters
 * ref and trim latches, open in precharge
