@@ -4,7 +4,8 @@ Design review of wander-rom
 The plan (architecture, "Top level" to "Corners") was reviewed before design work by reviewers
 who had only the specification and the plan; a second reading of the plan found three more
 cases (S1-S3). The first cut was then reviewed on its own runs (F1-F6), and the re-planned read
-window by one more reviewer (D1-D5). Each row gives the failing case, its severity, the fix
+window by one more reviewer (D1-D5). What the extracted runs of the drawn rom_sa and rom_timing
+found is listed the same way (L1-L4). Each row gives the failing case, its severity, the fix
 taken, and the run or test that covers it. A row whose covering figure is not met yet is also on
 signoff/pending.
 
@@ -154,8 +155,8 @@ signoff/pending.
      - CI took 65-71 minutes: each macro run took about 15 minutes, and the planted fault
        reran the 64-word train twice.
      - moderate
-     - The macro bench's time step is bounded at 100 ps; both faults are aimed at the ladder
-       bench.
+     - The macro bench's time step is bounded (100 ps under gear, then 1 ns under the
+       trapezoidal rule, L4); both circuit faults are aimed at the ladder bench.
      - the time of ``.ci/run``, stated in the README.
    * - F6
      - ``make regen-array`` on a fresh clone stopped with "cannot write build/rom/expected.txt".
@@ -187,7 +188,8 @@ signoff/pending.
      - sigma <= 5 mV and abs(mean) <= 2 mV as project rows; RL built as a twin of SL and its
        bitline, capacitor included.
      - ``benches/sa_offset.sp`` rows ``sa_sigma_budget`` and ``sa_mean_budget`` at every
-       corner; the read_margin_mv goal.
+       corner, on the extracted rom_sa; the read_margin_mv goal; row ``rl_sl_cin_match`` of
+       ``signoff/rom_sa.toml`` (RL's input capacitance within 1 % of SL's on the drawn cell).
    * - D5
      - The delayed start copied only part of the path it cancels, leaving about 70 ps at
        ss_cold.
@@ -196,3 +198,35 @@ signoff/pending.
        each at its load or a quarter-size copy into a quarter load.
      - ``benches/ladder.sp`` rows ``ladder_residual_min`` and ``ladder_residual_max`` at every
        corner.
+   * - L1
+     - The first drawing of rom_timing put 510 fF of wire on the block, 8 to 29 fF on each
+       matched net: at tt the residual was 0.20 to 0.41, SAE came 130 to 203 ps after the
+       wordline was off and the steps fell to 1.12-1.35.
+     - serious
+     - Line drivers beside the column at their own line's height, detector at the column's
+       foot, long nets on metal4 (376 fF); enables, STARTB, the SAE path and the copy chain
+       resized against the extracted loads; RBL capacitor 1.2 um square
+       (doc/notes/layout_timing_wire_load.md).
+     - ``benches/ladder.sp`` on the extracted block at every corner (every ladder row); row
+       ``replica_window_c2`` of ``signoff/rom_timing.toml``.
+   * - L2
+     - The drawn rom_sa's crossings (OUTP/OUTN, DP/DN, SL/RL) added -4.4 mV, then +1 to
+       +2 mV, of systematic offset; the mean at fs was 2.06 mV.
+     - serious
+     - Grounded metal3 shields round the output crossing; each pair's tracks mirrored about
+       the cell's axis (doc/notes/sa_layout_out_crossing.md, sa_layout_crossings.md).
+     - ``benches/sa_offset.sp`` on the extracted cell at every corner (rows
+       ``sa_offset_mean``, ``sa_mean_budget``); row ``rl_sl_cin_match``.
+   * - L3
+     - With both blocks drawn the access time at tt grew from 2.31 to 2.83 ns: START, the
+       replica window and the SA's output path each carried their drawn wire.
+     - serious
+     - START from a dfxtp_4 and an xor2_4; the SA's output inverters, latch and DOUT drivers
+       resized on the drawn cell (doc/notes/access_extracted.md, sa_output_delay.md).
+     - macro rows ``access_tt`` and ``access_ss_cold`` on the extracted core.
+   * - L4
+     - One macro run took 15 to 19 minutes on one thread, and CI came near its 40 minutes.
+     - moderate
+     - The macro bench integrates with the trapezoidal rule under a 1 ns step bound: a third
+       fewer iterations for the same figures (doc/notes/macro_bench_runtime.md).
+     - the time of ``.ci/run``, stated in the README.

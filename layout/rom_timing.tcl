@@ -544,6 +544,12 @@ foreach {net r} {START 1 EN0 L0 EN1 L1 EN2 L2 EN3 L3 EN4 L4 EN5 L5 EN6 L6 PRE_N 
     portlabel $net metal3 $trx($r,$net) $tr($r,$net)
 }
 portlabel WDC metal2 {*}$stub(WDC)
+# inner nets that the benches probe, labelled so that they keep their names in the extraction
+foreach {net r} {STARTB 1 RWE0 1 DC 2 RL0 L0 RL1 L1 RL2 L2 RL3 L3 RL4 L4} {
+    box values [expr {round($trx($r,$net)*200)}] [expr {round($tr($r,$net)*200)}] \
+        [expr {round($trx($r,$net)*200)}] [expr {round($tr($r,$net)*200)}]
+    label $net c metal3
+}
 portlabel VDD metal1 [lindex $ext(1) 0] [expr {$y0(1)+6.83+0.24}]
 portlabel VSS metal1 [lindex $ext(1) 0] [expr {$y0(1)+0.24}]
 

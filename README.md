@@ -38,39 +38,43 @@ the code.
 
 ## Results
 
-Every figure comes from `signoff run signoff/wander_rom.toml` on the schematic netlists (xschem
-leaf cells with junction areas and estimated wire loads, SPICE above them), commit f778466.
-Nothing is drawn or extracted yet. Rows not met are listed, with their reasons, in
-`signoff/pending`.
+Every figure comes from `signoff run` on signoff/wander_rom.toml, signoff/rom_sa.toml and
+signoff/rom_timing.toml at commit 1c1f9e5, with rom_sa and rom_timing drawn in Magic and their
+extracted netlists (capacitance only) in every bench; the other blocks are xschem leaf cells with
+estimated wire loads, and SPICE above them ("extracted" below means this core). Later commits
+changed labels of inner nets in the timing layout, a planted fault and documents. Rows not met
+are listed, with their reasons, in `signoff/pending`.
 
 | row | limit | figure (bench, corner, netlist) | status |
 |---|---|---|---|
-| bit errors, search then 64 words at 100 MHz | 0 | 0 at tt, ss_cold, ff_hot, sf, fs and in 5 mismatch samples at tt (macro, schematic) | met |
-| search landing (trim_code = first pass + 1) | first pass on codes 2-5 | trim_code 4 at tt, ff_hot, fs and the 5 samples; 3 at ss_cold and sf (macro, schematic) | met |
-| access time at typical | <= 2.5 ns | 2.31 ns, samples up to 2.34 ns (macro, tt, schematic) | met |
-| access time at 1.62 V, -40 C, ss | <= 5.0 ns (stretch 3.5) | 3.20 ns (macro, ss_cold, schematic; not extracted) | met on the schematic |
-| energy per read at tt | <= 1.5 pJ | 4.02 pJ (macro, tt, schematic); split in doc/notes/energy_split.md | pending, out of reach |
-| worst signal at SAE | >= 50 mV | 95 mV at ss_cold, 174 mV at tt (macro, schematic) | met |
-| stored-0 swing at SAE | reported | 236 to 371 mV over the five corners (macro, schematic) | |
-| swing spread | <= 2.0 (stretch 1.5) | 371 / 236 mV = 1.57 (macro, ff_hot / ss_cold, schematic) | met |
-| SA offset sigma, mean | <= 33 mV, within 148 mV | sigma 4.7-5.6 mV, mean -0.7 to -0.1 mV (sa_offset, 30 samples, 5 corners, schematic) | met |
-| read margin | >= 50 mV | 69 mV: worst signal less abs(mean) and 4.5 sigma | met |
-| SA offset budget (project) | sigma <= 5 mV, abs(mean) <= 2 mV | sigma 5.1-5.6 mV at ss_cold, ff_hot, sf | sigma pending |
-| swing step over codes 2-5 (project) | 1.50 to 1.56 | 1.18 to 1.63 over the corners (ladder, schematic) | pending |
-| stored-0 slope (project) | <= 1.2 mV/ps | 0.73 mV/ps at ff_hot (ladder, schematic) | met |
-| replica window, codes 2-5 (project) | >= 150 ps | 288 ps at ff_hot (ladder, schematic) | met |
-| trip to wordline fall (project) | <= 200 ps at tt | 221 ps (ladder, tt, schematic) | pending |
-| residual of the window (project) | 0 to 0.12 | 0.008 (fs) to 0.124 (sf) (ladder, schematic) | max pending |
-| SAE after the wordline is off (project) | 0 to 100 ps | 19 ps (ff_hot) to 105 ps (ss_cold) (ladder, schematic) | max pending |
-| lowest bitline and RBL (project) | >= -50 mV | +189 mV and +29 mV at sf (ladder, schematic) | met |
+| bit errors, search then 64 words at 100 MHz | 0 | 0 at tt, ss_cold, ff_hot, sf, fs and in 5 mismatch samples at tt (macro, extracted) | met |
+| search landing (trim_code = first pass + 1) | first pass on codes 2-5 | trim_code 3 at tt, ss_cold and sf, 4 at ff_hot and fs; 3 or 4 in the samples (macro, extracted) | met |
+| access time at typical | <= 2.5 ns | 2.26 ns, samples up to 2.48 ns (macro, tt, extracted) | met |
+| access time at 1.62 V, -40 C, ss | <= 5.0 ns (stretch 3.5) | 3.36 ns (macro, ss_cold, extracted) | met, stretch met |
+| energy per read at tt | <= 1.5 pJ | 5.18 pJ (macro, tt, extracted; 4.02 pJ on the schematic) | pending, out of reach |
+| worst signal at SAE | >= 50 mV | 76 mV at tt, 111 mV at ss_cold (macro, extracted) | met |
+| stored-0 swing at SAE | reported | 232 to 410 mV over the five corners (macro, extracted) | |
+| swing spread | <= 2.0 (stretch 1.5) | 410 / 232 mV = 1.77 (macro, ff_hot / tt, extracted) | met, stretch not met |
+| SA offset sigma, mean | <= 33 mV, within 148 mV | sigma 4.6-5.9 mV, mean -2.6 to -0.6 mV (sa_offset, 30 samples, 5 corners, extracted rom_sa) | met |
+| read margin | >= 50 mV | 47.1 mV: worst signal less abs(mean) and 4.5 sigma | pending |
+| SA offset budget (project) | sigma <= 5 mV, abs(mean) <= 2 mV | sigma 5.86 mV at ff_hot, 5.73 at fs; mean -2.30 at tt, -2.57 at ff_hot, -2.50 at fs | pending |
+| swing step over codes 2-5 (project) | 1.50 to 1.56 | 1.17 to 1.74 over the corners (ladder, extracted) | pending |
+| stored-0 slope (project) | <= 1.2 mV/ps | 0.67 mV/ps at ff_hot (ladder, extracted) | met |
+| replica window, codes 2-5 (project) | >= 150 ps | 351 ps at ff_hot (ladder, extracted) | met |
+| trip to wordline fall (project) | <= 200 ps at tt | 245 ps (ladder, tt, extracted) | pending |
+| residual of the window (project) | 0 to 0.12 | 0.007 (fs) to 0.054 (ss_cold) (ladder, extracted) | met |
+| SAE after the wordline is off (project) | 0 to 100 ps | 51 ps (ff_hot) to 170 ps (ss_cold) (ladder, extracted) | max pending |
+| lowest bitline and RBL (project) | >= -50 mV | +86 mV and +84 mV at sf (ladder, extracted) | met |
+| RL's input capacitance against SL's, rom_sa (project) | <= 1 % | 0.35 % at tt (sa_cin, tt, ss_cold, ff_hot, extracted) | met |
+| replica window at code 2, rom_timing alone (project) | >= 150 ps | 360 ps at ff_hot (timing_block, extracted) | met |
+| area of rom_sa, rom_timing | reported | 241.6 um2 and 4099.3 um2 (layout) | |
 | model against the extracted macro | within 10 % | model not built | pending |
 | logic reset test | 0 unknown outputs | 0 (logic, Icarus) | met |
 | logic bench around the model, flow | 0 failures; no violation, no negative slack | not built | pending |
-| area | reported | no layout yet | pending |
 
 ## Commands
 
-    make          # netlist the leaf cells (xschem), check the generated array, build the logic's co-simulation models
+    make          # netlist the leaf cells (xschem), draw rom_sa and rom_timing (Magic), check the generated array, build the logic's co-simulation models
     make check    # the project's own tests, then `signoff run` on each configuration in signoff/
 
 The project's own tests (`make test`) cover the array generator (drain, gate and capacitor
@@ -92,11 +96,12 @@ of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that faile
 | folder | what |
 |---|---|
 | xschem/ | leaf cells, xschem schematics with the reasons for their sizes beside the devices; rom_timing and rom_sa are single leaves |
+| layout/ | Magic Tcl scripts that draw rom_sa and rom_timing (`make layout` writes build/layout/CELL.gds) |
 | spice/ | blocks above the leaves, hand-written SPICE; `rom_array.spice` is generated by `rom/gen_array.tcl` |
 | rom/ | `gen_array.tcl`: code file to array netlist and expected data |
 | rtl/ | `rom_trim.sv`, the start-up search |
 | tb/ | Icarus benches of rom_trim, the d_cosim wrappers, the bench driver |
 | benches/ | ngspice benches (macro, ladder, sa_offset, rowdec, energy_split), post scripts, the plain-run driver |
-| signoff/ | the sign-off configuration, the locked limits, the pending list |
+| signoff/ | the sign-off configurations (the macro; rom_sa and rom_timing drawn), the locked limits, the pending list |
 | tests/ | the project's own tests; tests/cases (test inputs), tests/faults (planted faults) |
 | doc/ | datasheet, design review table, crossings, notes on design failures, plots |

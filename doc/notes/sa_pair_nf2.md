@@ -9,3 +9,8 @@ a bin whose parameters fail BSIM4's check.
 
 Fix: the pair is one finger each side (nf=1, W 3.0, L 1.0). Layout draws the fingers and
 dummies, and the extracted netlist is checked again.
+
+The pair was later widened to W 4.0, L 1.0 a side (doc/notes/sa_offset_small_pair.md). The
+drawn cell splits each side into four fingers of W 1.0, L 1.0 in a common-centroid pair of rows
+(layout/rom_sa.tcl); the extracted netlist with those fingers ran at every corner without a
+parameter-check error.
