@@ -84,7 +84,7 @@ one ngspice run. Each ends with a line 'N passed, N failed'. Records made outsid
 `make crossings` (doc/crossings.md) and `make energy-split` (doc/notes/energy_split.md).
 
 `make check` is the test command. `.ci/run` installs what is missing, runs it from a clean clone
-with an empty HOME and prints `signoff/pending`. A whole `signoff run` of signoff/wander_rom.toml took 34 minutes on 8 cores (a macro run took 12 to 16 minutes on one thread beside the other runs, ten of them in two waves). The whole of `.ci/run` on a clean clone with an empty HOME took 34 and 39 minutes on 8 cores in two runs.
+with an empty HOME and prints `signoff/pending`. In it, `signoff run` of signoff/wander_rom.toml took 25 minutes of bench runs and 3 minutes of planted faults on 8 cores; a macro run takes about 14 minutes on one thread beside the others. The whole of `.ci/run` on a clean clone of commit a3d0cc7 with an empty HOME took 27 minutes on 8 cores.
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row
 of the specification, whose locked limits are `signoff/wander_rom.limits.toml`. Only a last line
