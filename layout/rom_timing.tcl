@@ -136,7 +136,7 @@ foreach k {4 5} { set track(L$k) [list GB$k 0 RL$k 0 EN$k 1 RWE1 2] }
 set track(L6) {GB6 0 RL6 0 EN6 1 RWE1 2 GBX 3}
 
 # row geometry from the row base: vss rail, nfet tops, pfet bottoms, first track; the vdd rail
-# is the row's own (the line drivers' rows are a volt lower for a 7.2 um line segment)
+# is the row's own (the line drivers' rails are 1 um lower, so a row fits a 7.2 um line segment)
 set pitch 1.4
 set yn 2.3
 set yp 3.5

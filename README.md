@@ -42,7 +42,7 @@ Every figure comes from `signoff run` on signoff/wander_rom.toml, signoff/rom_sa
 signoff/rom_timing.toml at commit 1c1f9e5, with rom_sa and rom_timing drawn in Magic and their
 extracted netlists (capacitance only) in every bench; the other blocks are xschem leaf cells with
 estimated wire loads, and SPICE above them ("extracted" below means this core). Later commits
-changed labels of inner nets in the timing layout, a planted fault and documents. Rows not met
+changed labels of inner nets in the timing layout, a planted fault, comments and documents. Rows not met
 are listed, with their reasons, in `signoff/pending`.
 
 | row | limit | figure (bench, corner, netlist) | status |
