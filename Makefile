@@ -45,6 +45,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 $(BUILD)/layout/$*.magic.log; exit 1; }
 
 include mk/logic.mk
+include mk/flow.mk
 include mk/outside_ci.mk
 
 # project tests
@@ -53,6 +54,7 @@ test: all
 	tclsh tests/test_macro_post.tcl
 	tclsh tests/test_macro_measure.tcl
 	tclsh tests/test_ladder_measure.tcl
+	tclsh tests/test_model_post.tcl
 	$(MAKE) logic-test
 	$(MAKE) logic-cosim-check
 

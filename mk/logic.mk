@@ -17,12 +17,17 @@ $(LOGIC_BUILD)/%.vvp: tb/%.sv $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	$(LOGIC_IVERILOG) -g2012 -Wall -Wno-timescale -o $@ $(LOGIC_RTL) $<
 
-logic-test: $(LOGIC_BUILD)/rom_trim_tb.vvp $(LOGIC_BUILD)/rom_trim_reset_tb.vvp
+# the reset test and the search bench around the model, as signoff runs them
+logic-test: $(LOGIC_BUILD)/rom_trim_tb.vvp $(BUILD)/rom/expected.txt
 	@p=0; f=0; \
 	if $(LOGIC_VVP) -n $(LOGIC_BUILD)/rom_trim_tb.vvp; then p=$$((p+1)); else f=$$((f+1)); fi; \
-	$(LOGIC_VVP) -n $(LOGIC_BUILD)/rom_trim_reset_tb.vvp | tee $(LOGIC_BUILD)/rom_trim_reset_tb.log; \
-	if grep -qx 'reset_unknowns = 0' $(LOGIC_BUILD)/rom_trim_reset_tb.log; then p=$$((p+1)); \
-	else f=$$((f+1)); echo "expected reset_unknowns = 0"; fi; \
+	SIGNOFF_DIR=$(LOGIC_BUILD) bash benches/logic.sh > $(LOGIC_BUILD)/logic_sh.log; r=$$?; \
+	cat $(LOGIC_BUILD)/logic_sh.log; \
+	if [ $$r -ne 0 ]; then f=$$((f+1)); echo "benches/logic.sh exited $$r"; fi; \
+	for e in 'reset_unknowns = 0' 'failures = 0'; do \
+	  if grep -qx "$$e" $(LOGIC_BUILD)/logic_sh.log; then p=$$((p+1)); \
+	  else f=$$((f+1)); echo "expected $$e"; fi; \
+	done; \
 	echo "$$p passed, $$f failed"; test $$f -eq 0
 
 # d_cosim models

@@ -1,0 +1,134 @@
+* model block: clock to START, START to the lines, trip to the wordline's fall and to SAE
+.param code=3
+.csparam c_vdd_p={vdd}
+.csparam c_code={code}
+.option method=gear klu
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+
+* clock: 100 MHz, 100 ps edges, 50 ohm source, kit clock buffers to the pin
+VCK ck_s 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
+RCK ck_s ck_r 50
+xckb1 ck_r VSS VSS VDD VDD ck_b1 sky130_fd_sc_hd__clkbuf_4
+xckb2 ck_b1 VSS VSS VDD VDD CLK sky130_fd_sc_hd__clkbuf_4
+
+* word 2: row 0, column select 2; enabled, reference off, trim code from the parameter
+Vlo LO 0 0
+Vc0 C0 0 {vdd*(code - 2*floor(code/2))}
+Vc1 C1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vc2 C2 0 {vdd*floor(code/4)}
+
+* the macro's registers and enable toggle: the clock pin's load and START's source
+xfa0 CLK LO VSS VSS VDD VDD AQ0 sky130_fd_sc_hd__dfxtp_1
+xfa1 CLK VDD VSS VSS VDD VDD AQ1 sky130_fd_sc_hd__dfxtp_1
+xfa2 CLK LO VSS VSS VDD VDD AQ2 sky130_fd_sc_hd__dfxtp_1
+xfa3 CLK LO VSS VSS VDD VDD AQ3 sky130_fd_sc_hd__dfxtp_1
+xfa4 CLK LO VSS VSS VDD VDD AQ4 sky130_fd_sc_hd__dfxtp_1
+xfa5 CLK LO VSS VSS VDD VDD AQ5 sky130_fd_sc_hd__dfxtp_1
+xen LO VSS VSS VDD VDD EN sky130_fd_sc_hd__inv_1
+xtd TQ EN VSS VSS VDD VDD TD sky130_fd_sc_hd__xor2_1
+xftq CLK TD VSS VSS VDD VDD TQ sky130_fd_sc_hd__dfxtp_4
+xltl TQ CLK VSS VSS VDD VDD TL sky130_fd_sc_hd__dlxtn_1
+xst TQ TL VSS VSS VDD VDD START sky130_fd_sc_hd__xor2_4
+xlref LO PRE_N VSS VSS VDD VDD REFL sky130_fd_sc_hd__dlxtn_1
+xlt0 C0 PRE_N VSS VSS VDD VDD TRL0 sky130_fd_sc_hd__dlxtn_1
+xlt1 C1 PRE_N VSS VSS VDD VDD TRL1 sky130_fd_sc_hd__dlxtn_1
+xlt2 C2 PRE_N VSS VSS VDD VDD TRL2 sky130_fd_sc_hd__dlxtn_1
+
+* timing path and rows
+xtdec TRL0 TRL1 TRL2 EN0 EN1 EN2 EN3 EN4 EN5 EN6 VDD VSS rom_trimdec
+xtim START EN0 EN1 EN2 EN3 EN4 EN5 EN6 PRE_N TRIP WDC SAE RBL VDD VSS rom_timing
+xpd AQ2 AQ3 AQ4 AQ5 REFL WDC TRIP PA0 PA1 PA2 PA3 PAR PB0 PB1 PB2 PB3 PBREF VDD VSS rom_predec
+xrd PA0 PA1 PA2 PA3 PAR PB0 PB1 PB2 PB3 PBREF
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLREF VDD VSS rom_rowdec
+
+* loads: the array's gates with its bitlines held at the supply, the column select and
+* precharge gates on PRE_N, the four SAs on SAE
+xarr VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLREF VSS rom_array
+xcs AQ0 AQ1 PRE_N MUX_N0 MUX_N1 MUX_N2 MUX_N3 VDD VSS rom_colsel
+xpc VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ VDD VDD VDD VDD VREF VREF VREF VREF PRE_N VREF VDD VSS rom_precharge
+Vref VREF 0 {0.9*vdd}
+* a probe cell on the data wordline, its bitline held at mid swing: the charge it passes in a
+* read against its current with the wordline up gives the time lost on the wordline's edges
+xprobe BLP WL0 VSS rom_cell
+Vblp BLP 0 {vdd-0.15}
+xsa0 VDD VREF SAE DOUT0 VDD VSS rom_sa
+xsa1 VDD VREF SAE DOUT1 VDD VSS rom_sa
+xsa2 VDD VREF SAE DOUT2 VDD VSS rom_sa
+xsa3 VDD VREF SAE DOUT3 VDD VSS rom_sa
+
+.include $ROOT/spice/rom_trimdec.spice
+.include $ROOT/spice/rom_predec.spice
+.include $ROOT/spice/rom_rowdec.spice
+.include $ROOT/spice/rom_array.spice
+.include $ROOT/spice/rom_colsel.spice
+.include $ROOT/spice/rom_precharge.spice
+
+.control
+set num_threads=1
+save i(vblp) v(CLK) v(START) v(WL0) v(TRIP) v(SAE) v(xtim.STARTB) v(xtim.DC)
++ v(xtim.RL0) v(xtim.RL1) v(xtim.RL2) v(xtim.RL3) v(xtim.RL4)
+tran 5p 34n 0 50p
+let vh = c_vdd_p/2
+* the third read, rising edge at 25 ns
+let t0 = 24.5n
+let t1 = 30n
+meas tran sxm max v(SAE) from=$&t0 to=$&t1
+meas tran wxm max v(WL0) from=$&t0 to=$&t1
+meas tran dxm max v(TRIP) from=$&t0 to=$&t1
+let okc = (sxm gt vh) * (wxm gt vh) * (dxm gt vh)
+if okc lt 1
+  echo model_path: the read has no SAE, wordline or trip
+  quit 1
+end
+meas tran tck when v(CLK)=$&vh rise=1 from=$&t0 to=$&t1
+meas tran tst when v(START)=$&vh rise=1 from=$&t0 to=$&t1
+meas tran twl when v(WL0)=$&vh rise=1 from=$&t0 to=$&t1
+meas tran twlf when v(WL0)=$&vh fall=1 from=$&twl to=$&t1
+meas tran tsae when v(SAE)=$&vh rise=1 from=$&t0 to=$&t1
+* the trip: the latch output less the detector copy's delay, as the ladder bench takes it
+meas tran tdn when v(TRIP)=$&vh rise=1 from=$&t0 to=$&t1
+meas tran tsb when v(xtim.STARTB)=$&vh fall=1 from=$&t0 to=$&t1
+meas tran tdc when v(xtim.DC)=$&vh rise=1 from=$&t0 to=$&t1
+let ttrip = tdn - (tdc - tsb)
+* each code's first replica line at 90%, from rom_trimdec: the cells conduct from near its top
+let v90 = 0.9*c_vdd_p
+let c = c_code
+if c lt 3
+  meas tran trl when v(xtim.RL3)=$&v90 rise=1 from=$&t0 to=$&t1
+end
+if c eq 3
+  meas tran trl when v(xtim.RL4)=$&v90 rise=1 from=$&t0 to=$&t1
+end
+if c eq 4
+  meas tran trl when v(xtim.RL2)=$&v90 rise=1 from=$&t0 to=$&t1
+end
+if c eq 5
+  meas tran trl when v(xtim.RL1)=$&v90 rise=1 from=$&t0 to=$&t1
+end
+if c eq 6
+  meas tran trl when v(xtim.RL1)=$&v90 rise=1 from=$&t0 to=$&t1
+end
+if c eq 7
+  meas tran trl when v(xtim.RL0)=$&v90 rise=1 from=$&t0 to=$&t1
+end
+let t_clk_start = tst - tck
+let t_start_rl = trl - tst
+let t_start_wl = twl - tst
+let t_trip_fall = twlf - ttrip
+let t_trip_sae = tsae - ttrip
+let t_path_trip = ttrip - trl
+meas tran qp integ i(vblp) from=$&t0 to=$&t1
+meas tran ip min i(vblp) from=$&twl to=$&twlf
+let t_wl_edge = (twlf - twl) - qp/ip
+echo t_clk_start = $&t_clk_start
+echo t_start_rl = $&t_start_rl
+echo t_start_wl = $&t_start_wl
+echo t_trip_fall = $&t_trip_fall
+echo t_trip_sae = $&t_trip_sae
+echo t_wl_edge = $&t_wl_edge
+echo t_path_replica = $&t_path_trip
+.endc
+.end

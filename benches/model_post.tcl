@@ -1,0 +1,69 @@
+proc fail {msg} { error "model_post: $msg" }
+
+# the one "name = number" line of a log
+proc figure {file name} {
+    if {![file readable $file]} { fail "no $file" }
+    set f [open $file]
+    set text [read $f]
+    close $f
+    set hits [regexp -all -inline -line "^[string map {. \\.} $name] = (\\S+)\\s*\$" $text]
+    if {[llength $hits] != 2} { fail "[file tail $file]: [expr {[llength $hits] / 2}] lines of $name, one expected" }
+    set v [lindex $hits 1]
+    if {![string is double -strict $v]} { fail "[file tail $file]: $name = $v is not a number" }
+    return $v
+}
+
+# the model's parameter file, from the block benches' logs in dir
+proc params {dir corner vdd} {
+    if {![string is double -strict $vdd] || $vdd <= 0} { fail "supply '$vdd' is not a voltage" }
+    set L [list "# written by benches/model_post.tcl at $corner from the logs of model_column, model_replica,\
+        model_path, model_sa and sa_offset" "vdd $vdd"]
+    foreach {deck names} {
+        model_column {v_ref_drop i_cell i_leak c_line}
+        model_replica {c_rbl v_trip i_rep0 i_rep1 i_rep2 i_rep3 i_rep4 i_rep5 i_rep6 i_rep7}
+        model_path {t_clk_start t_start_rl t_start_wl t_wl_edge t_trip_fall t_trip_sae}
+        model_sa {t_sa_rise t_sa_fall}
+    } {
+        foreach k $names { lappend L "$k [figure [file join $dir $deck.log] $k]" }
+    }
+    lappend L "sa_offset [expr {[figure [file join $dir sa_offset.log] offset_mv] / 1000.0}]"
+    return [join $L \n]\n
+}
+
+# the model's read against the macro's at the model's code
+proc compare {dir} {
+    set tb [file join $dir model_read_tb.log]
+    set rd [file join $dir model_read.log]
+    set col [file join $dir model_column.log]
+    set model [figure $tb access_ns]
+    set macro [figure $rd access_ns]
+    set errors [figure $rd read_errors]
+    if {$errors != 0} { fail "the macro misread $errors of its reads" }
+    if {$macro <= 0 || $model <= 0} { fail "an access time is not positive (model $model, macro $macro)" }
+    set c_line [figure $col c_line]
+    if {$c_line <= 0} { fail "c_line = $c_line is not positive" }
+    dict create trim_code [figure $tb trim_code] trim_fail [figure $tb trim_fail] \
+        access_ns $model macro_access_ns $macro \
+        access_err_pct [expr {100.0 * abs($model - $macro) / $macro}] \
+        swing0_mv [figure $tb swing0_mv] signal_mv [figure $tb signal_mv] \
+        line_slope_mv_ps [expr {[figure $col i_cell] / $c_line * 1e-9}]
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "model_post.tcl"} {
+    lassign $::argv what dir corner vdd
+    if {[catch {
+        switch -- $what {
+            figure { puts [figure $dir $corner] }
+            params { puts -nonewline [params $dir $corner $vdd] }
+            compare {
+                dict for {k v} [compare $dir] {
+                    if {[string is integer -strict $v]} { puts "$k = $v" } else { puts [format "%s = %.4g" $k $v] }
+                }
+            }
+            default { fail "usage: model_post.tcl figure LOG NAME | params DIR CORNER VDD | compare DIR" }
+        }
+    } msg]} {
+        puts stderr $msg
+        exit 1
+    }
+}
