@@ -55,7 +55,11 @@ signoff/pending.
      - ``rtl/rom_trim.sv`` launches every macro input from falling-edge flops and samples
        DOUT on a rising edge.
      - ``tb/rom_trim_tb.sv`` (fails on a rising-edge launch); the macro bench at ss_cold and
-       ff_hot (search ends without trim_fail). The flow's SDC is not built yet.
+       ff_hot (search ends without trim_fail); ``flow/rom_trim.tcl`` times rom_trim routed at
+       the slow and fast corners with a 5 % derate against the macro's DOUT delay from the
+       macro bench (rows ``flow_setup_slack`` and ``flow_hold_slack``). The setup and hold it
+       states at the macro's pins are the kit Liberty's for the cells behind them, which is on
+       signoff/pending (macro_pin_timing).
    * - R5
      - WLEN and RWL did not wait for the address decode: on a row change the old row stays on.
      - serious
@@ -88,7 +92,9 @@ signoff/pending.
        of the wordline's wire, behind a copy of the row gate loaded like one; its enable is a
        copy of the PA gate (``rom_timing``).
      - ``benches/ladder.sp`` prints the start skew (start_skew_ps_c*), the intended delay of
-       the data wordline behind the replica lines.
+       the data wordline behind the replica lines, at every code and corner; what a code- or
+       corner-dependent skew does to the window is held by the rows ``ladder_residual_min``
+       and ``ladder_residual_max`` (data window less replica window, 0 to 12 %).
    * - R9
      - VREF at power-up low by 65-110 mV during the first codes.
      - moderate
@@ -156,7 +162,8 @@ signoff/pending.
        reran the 64-word train twice.
      - moderate
      - The macro bench's time step is bounded (100 ps under gear, then 1 ns under the
-       trapezoidal rule, L4); both circuit faults are aimed at the ladder bench.
+       trapezoidal rule, L4); both circuit faults are aimed at the ladder bench, and the
+       bitline capacitor fault also at the model bench at ff_hot alone.
      - the time of ``.ci/run``, stated in the README.
    * - F6
      - ``make regen-array`` on a fresh clone stopped with "cannot write build/rom/expected.txt".

@@ -55,3 +55,35 @@ model-cases: all
 	@for c in $(MODEL_CORNERS); do \
 	  cp $(MODEL_CASES_DIR)/spec/model/$$c/model_params.txt tests/cases/model/$$c.txt || exit 1; \
 	done
+
+# plot records: the macro bench on the schematic at every corner, and the energy split at tt on
+# the sign-off netlists (rom_sa and rom_timing extracted) through a configuration that adds it
+SCHEMATIC_DIR := $(BUILD)/macro_schematic
+ENERGY_X_DIR  := $(BUILD)/energy_extracted
+.PHONY: macro-schematic energy-split-extracted plots
+macro-schematic: all
+	signoff sim signoff/wander_rom.toml macro --schematic --samples 0 --corner tt,ss_cold,ff_hot,sf,fs \
+	  -j 3 --out $(SCHEMATIC_DIR)
+
+energy-split-extracted: all
+	@mkdir -p $(BUILD)/energy_config
+	{ cat signoff/wander_rom.toml; printf '\n[[bench]]\nname = "energy_split"\ndeck = "benches/energy_split.sp"\nminutes = 45\n'; } \
+	  > $(BUILD)/energy_config/wander_rom_energy.toml
+	signoff sim $(BUILD)/energy_config/wander_rom_energy.toml energy_split --corner tt --out $(ENERGY_X_DIR)
+
+plots:
+	python3 doc/plots/plot_figures.py
+
+# the crossings again on the sign-off netlists (rom_sa and rom_timing extracted): the blocks that
+# are drawn are judged by the ladder bench and the SA offset bench (two mismatch samples)
+CROSS_X_DIR := $(BUILD)/crossings_extracted
+CROSS_X_CFG := $(BUILD)/crossings_config/wander_rom_crossings.toml
+.PHONY: crossings-extracted
+crossings-extracted: all
+	@mkdir -p $(dir $(CROSS_X_CFG))
+	{ cat signoff/wander_rom.toml; \
+	  for s in $(CROSSING_SETTINGS); do set -- $$(echo $$s | tr : ' '); \
+	    printf '\n[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\nres = "%s"\ncap = "%s"\n' $$@; \
+	  done; } > $(CROSS_X_CFG)
+	signoff sim $(CROSS_X_CFG) ladder sa_offset --samples 2 -j 8 --out $(CROSS_X_DIR) \
+	  --corner $$(echo $(foreach s,$(CROSSING_SETTINGS),$(call field,1,$s)) | tr ' ' ,)

@@ -12,7 +12,11 @@ the path that ends it, so the data window equals the replica's window and the st
 tracks the cells and the lines over process, supply and temperature. A start-up search
 (`rom_trim`) picks the replica code: it steps the code up from the shortest window until the
 checkerboard reference row reads right twice, then adds one code of guard. A tester can force
-the code.
+the code. The search is synthesisable SystemVerilog, taken through the kit's stock OpenROAD flow
+on sky130_fd_sc_hd, and a real-number model of the macro (`rtl/rom_model.sv`), with parameters
+from block benches at each corner, stands for the macro around it in logic simulation.
+
+The reference manual is doc/datasheet.md.
 
 ## Block diagram
 
@@ -25,7 +29,7 @@ the code.
  +---+----------+--------+---------+--------------------------------^-----------------+
      | A[5:0]   | CEN_N  | REF     | TRIM[2:0]                      | DOUT[3:0]
  +---v----------v--------v---------v--------------------------------+-----------------+
- | rom_macro (spice/rom_macro.spice), transistors                                      |
+ | rom_macro (spice/rom_macro.spice), transistors; rom_model (rtl/rom_model.sv)        |
  |  dfxtp x6 (A), START = toggle flop xor latch; dlxtn REF/TRIM open in precharge      |
  |  rom_predec: PA gated by WDC (delayed start), PB ended by DONE                      |
  |  rom_rowdec -> WL[15:0], WLREF -> rom_array (generated, 17x16, a MIM per bitline)   |
@@ -39,38 +43,39 @@ the code.
 ## Results
 
 Every figure comes from `signoff run` on signoff/wander_rom.toml, signoff/rom_sa.toml and
-signoff/rom_timing.toml at commit 1c1f9e5, with rom_sa and rom_timing drawn in Magic and their
-extracted netlists (capacitance only) in every bench; the other blocks are xschem leaf cells with
-estimated wire loads, and SPICE above them ("extracted" below means this core). Later commits
-changed labels of inner nets in the timing layout, a planted fault, comments and documents. Rows not met
-are listed, with their reasons, in `signoff/pending`.
+signoff/rom_timing.toml, with rom_sa and rom_timing drawn in Magic and their extracted netlists
+(capacitance only) in every bench; the other blocks are xschem leaf cells with estimated wire
+loads, and SPICE above them ("extracted" below means this core). Rows not met are listed, with
+their reasons, in `signoff/pending`.
 
-| row | limit | figure (bench, corner, netlist) | status |
+| row | limit | figure (bench, corner, source) | status |
 |---|---|---|---|
 | bit errors, search then 64 words at 100 MHz | 0 | 0 at tt, ss_cold, ff_hot, sf, fs and in 5 mismatch samples at tt (macro, extracted) | met |
 | search landing (trim_code = first pass + 1) | first pass on codes 2-5 | trim_code 3 at tt, ss_cold and sf, 4 at ff_hot and fs; 3 or 4 in the samples (macro, extracted) | met |
-| access time at typical | <= 2.5 ns | 2.26 ns, samples up to 2.48 ns (macro, tt, extracted) | met |
-| access time at 1.62 V, -40 C, ss | <= 5.0 ns (stretch 3.5) | 3.36 ns (macro, ss_cold, extracted) | met, stretch met |
-| energy per read at tt | <= 1.5 pJ | 5.18 pJ (macro, tt, extracted; 4.02 pJ on the schematic) | pending, out of reach |
-| worst signal at SAE | >= 50 mV | 76 mV at tt, 111 mV at ss_cold (macro, extracted) | met |
+| access time at typical | at most 2.5 ns | 2.26 ns, samples up to 2.48 ns (macro, tt, extracted) | met |
+| access time at 1.62 V, -40 C, ss | at most 5.0 ns (stretch 3.5) | 3.36 ns (macro, ss_cold, extracted) | met, stretch met |
+| energy per read at tt | at most 1.5 pJ | 5.18 pJ (macro, tt, extracted; 4.30 pJ on the schematic) | pending, out of reach |
+| worst signal at SAE | at least 50 mV | 76 mV at tt, 111 mV at ss_cold (macro, extracted) | met |
 | stored-0 swing at SAE | reported | 232 to 410 mV over the five corners (macro, extracted) | |
-| swing spread | <= 2.0 (stretch 1.5) | 410 / 232 mV = 1.77 (macro, ff_hot / tt, extracted) | met, stretch not met |
-| SA offset sigma, mean | <= 33 mV, within 148 mV | sigma 4.6-5.9 mV, mean -2.6 to -0.6 mV (sa_offset, 30 samples, 5 corners, extracted rom_sa) | met |
-| read margin | >= 50 mV | 47.1 mV: worst signal less abs(mean) and 4.5 sigma | pending |
-| SA offset budget (project) | sigma <= 5 mV, abs(mean) <= 2 mV | sigma 5.86 mV at ff_hot, 5.73 at fs; mean -2.30 at tt, -2.57 at ff_hot, -2.50 at fs | pending |
+| swing spread | at most 2.0 (stretch 1.5) | 410 / 232 mV = 1.77 (macro, ff_hot / tt, extracted) | met, stretch not met |
+| SA offset sigma, mean | at most 33 mV, within 148 mV | sigma 4.6-5.9 mV, mean -2.6 to -0.6 mV (sa_offset, 30 samples, 5 corners, extracted rom_sa) | met |
+| read margin | at least 50 mV | 47.1 mV: worst signal less abs(mean) and 4.5 sigma | pending |
+| model against the extracted macro | within 10 % at each corner | 2.7 % (sf) to 5.8 % (fs) (model bench: model against the macro's read at the model's code, extracted) | met |
+| logic bench around the model | 0 failures | 0 in 2,533 checks at the five corners' parameters and four made-up sets (logic, model) | met |
+| logic reset test | 0 unknown outputs | 0 (logic, Icarus) | met |
+| flow: routing and antenna violations | 0 | 0 (flow, rom_trim on sky130hd) | met |
+| flow: setup and hold slack, slow and fast, 5 % derate | at least 0 | 0.506 ns and 0.156 ns (flow) | met |
+| SA offset budget (project) | sigma at most 5 mV, abs(mean) at most 2 mV | sigma 5.86 mV at ff_hot, 5.73 at fs; mean -2.30 at tt, -2.57 at ff_hot, -2.50 at fs | pending |
 | swing step over codes 2-5 (project) | 1.50 to 1.56 | 1.17 to 1.74 over the corners (ladder, extracted) | pending |
-| stored-0 slope (project) | <= 1.2 mV/ps | 0.67 mV/ps at ff_hot (ladder, extracted) | met |
-| replica window, codes 2-5 (project) | >= 150 ps | 351 ps at ff_hot (ladder, extracted) | met |
-| trip to wordline fall (project) | <= 200 ps at tt | 245 ps (ladder, tt, extracted) | pending |
+| stored-0 slope (project) | at most 1.2 mV/ps | 0.67 mV/ps at ff_hot (ladder, extracted); 0.81 mV/ps from the model's block benches (model bench, ff_hot) | met |
+| replica window, codes 2-5 (project) | at least 150 ps | 351 ps at ff_hot (ladder, extracted) | met |
+| trip to wordline fall (project) | at most 200 ps at tt | 245 ps (ladder, tt, extracted) | pending |
 | residual of the window (project) | 0 to 0.12 | 0.007 (fs) to 0.054 (ss_cold) (ladder, extracted) | met |
 | SAE after the wordline is off (project) | 0 to 100 ps | 51 ps (ff_hot) to 170 ps (ss_cold) (ladder, extracted) | max pending |
-| lowest bitline and RBL (project) | >= -50 mV | +86 mV and +84 mV at sf (ladder, extracted) | met |
-| RL's input capacitance against SL's, rom_sa (project) | <= 1 % | 0.35 % at tt (sa_cin, tt, ss_cold, ff_hot, extracted) | met |
-| replica window at code 2, rom_timing alone (project) | >= 150 ps | 360 ps at ff_hot (timing_block, extracted) | met |
+| lowest bitline and RBL (project) | at least -50 mV | +86 mV and +84 mV at sf (ladder, extracted) | met |
+| RL's input capacitance against SL's, rom_sa (project) | at most 1 % | 0.35 % at tt (sa_cin, tt, ss_cold, ff_hot, extracted) | met |
+| replica window at code 2, rom_timing alone (project) | at least 150 ps | 360 ps at ff_hot (timing_block, extracted) | met |
 | area of rom_sa, rom_timing | reported | 241.6 um2 and 4099.3 um2 (layout) | |
-| model against the extracted macro | within 10 % | model not built | pending |
-| logic reset test | 0 unknown outputs | 0 (logic, Icarus) | met |
-| logic bench around the model, flow | 0 failures; no violation, no negative slack | not built | pending |
 
 ## Commands
 
@@ -79,9 +84,12 @@ are listed, with their reasons, in `signoff/pending`.
 
 The project's own tests (`make test`) cover the array generator (drain, gate and capacitor
 counts, bad code files), the macro and ladder benches' measurement blocks on stand-ins with
-known waveforms, rom_trim's self-checking and reset benches in Icarus, and both d_cosim models in
-one ngspice run. Each ends with a line 'N passed, N failed'. Records made outside CI are
-`make crossings` (doc/crossings.md) and `make energy-split` (doc/notes/energy_split.md).
+known waveforms, the model bench's comparison, rom_trim's stub, reset and model benches in
+Icarus, and both d_cosim models in one ngspice run. Each ends with a line 'N passed, N failed'.
+Records made outside CI are `make crossings` and `make crossings-extracted` (doc/crossings.md),
+`make energy-split` and `make energy-split-extracted` (doc/notes/energy_split.md),
+`make macro-schematic`, `make model-cases` (the model parameters that the logic bench reads)
+and `make plots`. `make flow` runs rom_trim's flow alone.
 
 `make check` is the test command. `.ci/run` installs what is missing, runs it from a clean clone
 with an empty HOME and prints `signoff/pending`. In it, `signoff run` of signoff/wander_rom.toml took 25 minutes of bench runs and 3 minutes of planted faults on 8 cores; a macro run takes about 14 minutes on one thread beside the others. The whole of `.ci/run` on a clean clone of commit a3d0cc7 with an empty HOME took 27 minutes on 8 cores.
@@ -99,9 +107,10 @@ of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that faile
 | layout/ | Magic Tcl scripts that draw rom_sa and rom_timing (`make layout` writes build/layout/CELL.gds) |
 | spice/ | blocks above the leaves, hand-written SPICE; `rom_array.spice` is generated by `rom/gen_array.tcl` |
 | rom/ | `gen_array.tcl`: code file to array netlist and expected data |
-| rtl/ | `rom_trim.sv`, the start-up search |
-| tb/ | Icarus benches of rom_trim, the d_cosim wrappers, the bench driver |
-| benches/ | ngspice benches (macro, ladder, sa_offset, rowdec, energy_split), post scripts, the plain-run driver |
+| rtl/ | `rom_trim.sv`, the start-up search; `rom_model.sv`, the macro's real-number model |
+| tb/ | Icarus benches of rom_trim and the model, the d_cosim wrappers, the bench driver |
+| benches/ | ngspice benches (macro, ladder, sa_offset, rowdec, energy_split, the model's block benches), the model and logic command benches, post scripts, the plain-run driver |
+| flow/ | rom_trim through OpenROAD-flow-scripts: the script, its design configuration and SDC |
 | signoff/ | the sign-off configurations (the macro; rom_sa and rom_timing drawn), the locked limits, the pending list |
 | tests/ | the project's own tests; tests/cases (test inputs), tests/faults (planted faults) |
 | doc/ | datasheet, design review table, crossings, notes on design failures, plots |
