@@ -43,7 +43,8 @@ The reference manual is doc/datasheet.md.
 ## Results
 
 Every figure comes from `signoff run` on signoff/wander_rom.toml, signoff/rom_sa.toml and
-signoff/rom_timing.toml, with rom_sa and rom_timing drawn in Magic and their extracted netlists
+signoff/rom_timing.toml at commit 1eaca00 (and again, identical, in `.ci/run` on a clean clone
+of ae4bfd1), with rom_sa and rom_timing drawn in Magic and their extracted netlists
 (capacitance only) in every bench; the other blocks are xschem leaf cells with estimated wire
 loads, and SPICE above them ("extracted" below means this core). Rows not met are listed, with
 their reasons, in `signoff/pending`.
@@ -92,7 +93,7 @@ Records made outside CI are `make crossings` and `make crossings-extracted` (doc
 and `make plots`. `make flow` runs rom_trim's flow alone.
 
 `make check` is the test command. `.ci/run` installs what is missing, runs it from a clean clone
-with an empty HOME and prints `signoff/pending`. In it, `signoff run` of signoff/wander_rom.toml took 25 minutes of bench runs and 3 minutes of planted faults on 8 cores; a macro run takes about 14 minutes on one thread beside the others. The whole of `.ci/run` on a clean clone of commit a3d0cc7 with an empty HOME took 27 minutes on 8 cores.
+with an empty HOME and prints `signoff/pending`. On a clean clone of commit ae4bfd1 with an empty HOME the whole of `.ci/run` took 34 minutes on 8 cores (the aim is 30), of which `signoff run` of signoff/wander_rom.toml took 27 minutes of bench runs and 6.5 minutes of planted faults; a macro run takes about 14 minutes on one thread beside the others, and the model bench about 3 minutes a corner.
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row
 of the specification, whose locked limits are `signoff/wander_rom.limits.toml`. Only a last line

@@ -187,7 +187,8 @@ fails as installed, so it is not run.
 ## Figures
 
 Every row of the specification and of the project, with its figure, source and run. The runs
-are `signoff run` of signoff/wander_rom.toml, signoff/rom_sa.toml and signoff/rom_timing.toml;
+are `signoff run` of signoff/wander_rom.toml, signoff/rom_sa.toml and signoff/rom_timing.toml at
+commit 1eaca00, repeated with the same figures by `.ci/run` on a clean clone of ae4bfd1;
 "extracted" means rom_sa and rom_timing extracted in the macro.
 
 | row | limit | figure (bench, corner, source) | status |
