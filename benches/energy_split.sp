@@ -38,22 +38,9 @@ xbaoff 0 0 0 VDDL VDDL AOFF sky130_fd_sc_hd__buf_2
 xbtr1 VDDL 0 0 VDDL VDDL TRON sky130_fd_sc_hd__buf_2
 xbtr0 0 0 0 VDDL VDDL TROFF sky130_fd_sc_hd__buf_2
 
-* registers
-xfa0 CLK AON 0 0 vdd_regs vdd_regs AQ0 sky130_fd_sc_hd__dfxtp_1
-xfa1 CLK AOFF 0 0 vdd_regs vdd_regs AQ1 sky130_fd_sc_hd__dfxtp_1
-xfa2 CLK AON 0 0 vdd_regs vdd_regs AQ2 sky130_fd_sc_hd__dfxtp_1
-xfa3 CLK AOFF 0 0 vdd_regs vdd_regs AQ3 sky130_fd_sc_hd__dfxtp_1
-xfa4 CLK AON 0 0 vdd_regs vdd_regs AQ4 sky130_fd_sc_hd__dfxtp_1
-xfa5 CLK AOFF 0 0 vdd_regs vdd_regs AQ5 sky130_fd_sc_hd__dfxtp_1
-xen AOFF 0 0 vdd_regs vdd_regs EN sky130_fd_sc_hd__inv_1
-xtd TQ EN 0 0 vdd_regs vdd_regs TD sky130_fd_sc_hd__xor2_1
-xftq CLK TD 0 0 vdd_regs vdd_regs TQ sky130_fd_sc_hd__dfxtp_1
-xltl TQ CLK 0 0 vdd_regs vdd_regs TL sky130_fd_sc_hd__dlxtn_1
-xst TQ TL 0 0 vdd_regs vdd_regs START sky130_fd_sc_hd__xor2_1
-xlref REF PRE_N 0 0 vdd_regs vdd_regs REFL sky130_fd_sc_hd__dlxtn_1
-xlt0 TRON PRE_N 0 0 vdd_regs vdd_regs TRL0 sky130_fd_sc_hd__dlxtn_1
-xlt1 TRON PRE_N 0 0 vdd_regs vdd_regs TRL1 sky130_fd_sc_hd__dlxtn_1
-xlt2 TROFF PRE_N 0 0 vdd_regs vdd_regs TRL2 sky130_fd_sc_hd__dlxtn_1
+* registers: word 21 or reference word 0 (a on), enabled, code 3
+xreg CLK AOFF AON AOFF AON AOFF AON AOFF REF TRON TRON TROFF PRE_N
++ AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 START REFL TRL0 TRL1 TRL2 vdd_regs 0 rom_regs
 
 * timing path, trim code 3
 xtdec TRL0 TRL1 TRL2 EN0 EN1 EN2 EN3 EN4 EN5 EN6 vdd_trimdec 0 rom_trimdec
@@ -115,6 +102,7 @@ CLM2 DOUTM2 0 5f
 CLM3 DOUTM3 0 5f
 
 .include $ROOT/spice/rom_macro.spice
+.include $ROOT/spice/rom_regs.spice
 .include $ROOT/spice/rom_trimdec.spice
 .include $ROOT/spice/rom_predec.spice
 .include $ROOT/spice/rom_rowdec.spice

@@ -68,6 +68,7 @@ CL2 DOUT2 0 5f
 CL3 DOUT3 0 5f
 
 .include $ROOT/spice/rom_macro.spice
+.include $ROOT/spice/rom_regs.spice
 .include $ROOT/spice/rom_trimdec.spice
 .include $ROOT/spice/rom_predec.spice
 .include $ROOT/spice/rom_rowdec.spice

@@ -18,22 +18,9 @@ Vc0 C0 0 {vdd*(code - 2*floor(code/2))}
 Vc1 C1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vc2 C2 0 {vdd*floor(code/4)}
 
-* the macro's registers and enable toggle: the clock pin's load and START's source
-xfa0 CLK LO VSS VSS VDD VDD AQ0 sky130_fd_sc_hd__dfxtp_1
-xfa1 CLK VDD VSS VSS VDD VDD AQ1 sky130_fd_sc_hd__dfxtp_1
-xfa2 CLK LO VSS VSS VDD VDD AQ2 sky130_fd_sc_hd__dfxtp_1
-xfa3 CLK LO VSS VSS VDD VDD AQ3 sky130_fd_sc_hd__dfxtp_1
-xfa4 CLK LO VSS VSS VDD VDD AQ4 sky130_fd_sc_hd__dfxtp_1
-xfa5 CLK LO VSS VSS VDD VDD AQ5 sky130_fd_sc_hd__dfxtp_1
-xen LO VSS VSS VDD VDD EN sky130_fd_sc_hd__inv_1
-xtd TQ EN VSS VSS VDD VDD TD sky130_fd_sc_hd__xor2_1
-xftq CLK TD VSS VSS VDD VDD TQ sky130_fd_sc_hd__dfxtp_4
-xltl TQ CLK VSS VSS VDD VDD TL sky130_fd_sc_hd__dlxtn_1
-xst TQ TL VSS VSS VDD VDD START sky130_fd_sc_hd__xor2_4
-xlref LO PRE_N VSS VSS VDD VDD REFL sky130_fd_sc_hd__dlxtn_1
-xlt0 C0 PRE_N VSS VSS VDD VDD TRL0 sky130_fd_sc_hd__dlxtn_1
-xlt1 C1 PRE_N VSS VSS VDD VDD TRL1 sky130_fd_sc_hd__dlxtn_1
-xlt2 C2 PRE_N VSS VSS VDD VDD TRL2 sky130_fd_sc_hd__dlxtn_1
+* the macro's registers: the clock pin's load and START's source
+xreg CLK LO LO VDD LO LO LO LO LO C0 C1 C2 PRE_N
++ AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 START REFL TRL0 TRL1 TRL2 VDD VSS rom_regs
 
 * timing path and rows
 xtdec TRL0 TRL1 TRL2 EN0 EN1 EN2 EN3 EN4 EN5 EN6 VDD VSS rom_trimdec
@@ -59,6 +46,7 @@ xsa1 VDD VREF SAE DOUT1 VDD VSS rom_sa
 xsa2 VDD VREF SAE DOUT2 VDD VSS rom_sa
 xsa3 VDD VREF SAE DOUT3 VDD VSS rom_sa
 
+.include $ROOT/spice/rom_regs.spice
 .include $ROOT/spice/rom_trimdec.spice
 .include $ROOT/spice/rom_predec.spice
 .include $ROOT/spice/rom_rowdec.spice

@@ -42,11 +42,17 @@ proc compare {dir} {
     if {$macro <= 0 || $model <= 0} { fail "an access time is not positive (model $model, macro $macro)" }
     set c_line [figure $col c_line]
     if {$c_line <= 0} { fail "c_line = $c_line is not positive" }
+    set path [file join $dir model_path.log]
+    set sa [file join $dir model_sa.log]
+    set sa_dout [expr {max([figure $sa t_sa_rise], [figure $sa t_sa_fall])}]
     dict create trim_code [figure $tb trim_code] trim_fail [figure $tb trim_fail] \
         access_ns $model macro_access_ns $macro \
         access_err_pct [expr {100.0 * abs($model - $macro) / $macro}] \
         swing0_mv [figure $tb swing0_mv] signal_mv [figure $tb signal_mv] \
-        line_slope_mv_ps [expr {[figure $col i_cell] / $c_line * 1e-9}]
+        line_slope_mv_ps [expr {[figure $col i_cell] / $c_line * 1e-9}] \
+        clk_to_start_ps [expr {[figure $path t_clk_start] * 1e12}] \
+        start_to_wl_ps [expr {[figure $path t_start_wl] * 1e12}] \
+        sa_to_dout_ps [expr {$sa_dout * 1e12}]
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "model_post.tcl"} {

@@ -16,10 +16,10 @@ module rom_model (
   real i_leak;         // one unselected contacted cell, gate at vss, line at vdd
   real c_line;         // selected line: bitline, mux, SL and the SA input
   real c_rbl;          // replica bitline
-  real v_trip;         // detector trip, below vdd
-  real i_rep [0:7];    // replica current S(c) * I_unit at each code, RBL at vdd - v_trip/2
+  real v_trip;         // RBL's drop below vdd at the trip in a read
+  real i_rep [0:7];    // replica current S(c) * I_unit at each code, mean over RBL's fall
   real t_clk_start;    // CLK pin to START
-  real t_start_rl;     // START to the replica group line
+  real t_start_rl;     // START to the code's first replica line at 90 %
   real t_start_wl;     // START to the data wordline's rise (the delayed start)
   real t_wl_edge;      // time lost on the data wordline's edges: window less the cell's full-on time
   real t_trip_fall;    // trip to the data wordline's fall

@@ -39,21 +39,24 @@ module model_read_tb;
     end
     if (!ready) $fatal(1, "model_read_tb: no ready in 200 cycles");
 
-    // a user read reaches the macro one falling edge after its inputs; each read is decided
-    // before the next falling edge
+    // inputs move a quarter period after a falling edge; rom_trim passes them at the next one,
+    // and the macro's read is decided before the falling edge after that
     access = 0;
     swing0 = 1.0;
     signal = 1.0;
     for (int k = 0; k < N_READS + 2; k++) begin
       @(negedge clk);
-      addr  = 6'd2 + 6'(k % 2);
-      cen_n = 1'b0;
-      if (k >= 3) begin
+      if (k >= 2) begin
+        if (dout !== macro.words[2 + k % 2] || macro.last_access <= 0)
+          $fatal(1, "model_read_tb: the model misread word %0d at code %0d", 2 + k % 2, trim_code);
         if (macro.last_access > access) access = macro.last_access;
         if (macro.last_swing0 < swing0) swing0 = macro.last_swing0;
         if (macro.last_signal < signal) signal = macro.last_signal;
         window = macro.last_window;
       end
+      #2500;
+      addr  = 6'd2 + 6'(k % 2);
+      cen_n = 1'b0;
     end
     $display("trim_code = %0d", trim_code);
     $display("trim_fail = %0d", trim_fail);

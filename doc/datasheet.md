@@ -208,6 +208,9 @@ commit 1eaca00, repeated with the same figures by `.ci/run` on a clean clone of 
 | flow violations | 0 | 0 (flow) | met |
 | flow setup and hold slack | at least 0 | 0.506 and 0.156 ns (flow) | met |
 | area of rom_sa, rom_timing | reported | 241.6 and 4099.3 um2 (layout) | |
+| access stage: clock pin to START (project) | at most 400 ps at tt, 800 at ss_cold | 399 and 669 ps (model bench, model_path, extracted) | met |
+| access stage: START to the data wordline (project) | at most 550 ps at tt, 1000 at ss_cold | 604 and 906 ps (model bench, model_path, extracted) | tt pending |
+| access stage: SAE to DOUT (project) | at most 250 ps at tt, 500 at ss_cold | 609 and 869 ps (model bench, model_sa, extracted rom_sa) | pending |
 | line slope, cell current over line capacitance (project) | at most 1.2 mV/ps at ff_hot | 0.81 mV/ps (model bench, ff_hot, extracted) | met |
 | SA offset budget (project) | sigma at most 5 mV, abs(mean) at most 2 mV | sigma 5.86 mV at ff_hot, 5.73 at fs; mean -2.30 at tt, -2.57 at ff_hot, -2.50 at fs (sa_offset, extracted) | pending |
 | swing step over codes 2-5 (project) | 1.50 to 1.56 | 1.17 to 1.74 over the corners (ladder, extracted) | pending |
@@ -258,6 +261,8 @@ extracted rom_sa).
 
 Energy per read at tt by supply branch (energy_split, tt, extracted): the macro's blocks on
 supplies of their own beside a single-supply macro, reads of reference word 0 and data word 21.
+The branches add up to the single-supply macro's 5.47 pJ; the macro bench's 5.18 pJ is the mean
+over its 64-word train with two disabled cycles.
 
 ## Layout
 

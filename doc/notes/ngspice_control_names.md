@@ -11,3 +11,8 @@ made by `let ready = ...`. Vectors now get names that no node has, such as f_rea
 under the figure's name.
 
 There is no round() function, so the decks use floor(x + 0.5).
+
+In `benches/model_replica.sp` a vector made with `let` after the first `tran` was gone after
+`reset` and the next `tran`: `let vtop = vhalf - dstep/2` failed with "RHS invalid", because
+`vhalf` lived in the first run's plot. Vectors that must outlive a run are now made before the
+first analysis, where they stay visible, and only assigned later.
