@@ -38,12 +38,11 @@ xbaoff 0 0 0 VDDL VDDL AOFF sky130_fd_sc_hd__buf_2
 xbtr1 VDDL 0 0 VDDL VDDL TRON sky130_fd_sc_hd__buf_2
 xbtr0 0 0 0 VDDL VDDL TROFF sky130_fd_sc_hd__buf_2
 
-* registers: word 21 or reference word 0 (a on), enabled, code 3
-xreg CLK AOFF AON AOFF AON AOFF AON AOFF REF TRON TRON TROFF PRE_N
-+ AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 START REFL TRL0 TRL1 TRL2 vdd_regs 0 rom_regs
+* latches: word 21 or reference word 0 (a on), enabled
+xreg CLK AOFF AON AOFF AON AOFF AON AOFF REF AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 START REFL vdd_regs 0 rom_regs
 
 * timing path, trim code 3
-xtdec TRL0 TRL1 TRL2 EN0 EN1 EN2 EN3 EN4 EN5 EN6 vdd_trimdec 0 rom_trimdec
+xtdec TRON TRON TROFF EN0 EN1 EN2 EN3 EN4 EN5 EN6 vdd_trimdec 0 rom_trimdec
 xtim START EN0 EN1 EN2 EN3 EN4 EN5 EN6 PRE_N TRIP WDC SAE RBL vdd_timing 0 rom_timing
 
 * rows
@@ -159,8 +158,8 @@ while n lt 16
   end
   let n = n + 1
 end
-echo bit_errors = $&errors
-echo bit_errors_macro = $&errors_macro
+let errors_all = errors + errors_macro
+echo bit_errors = $&errors_all
 
 let total = 0
 let total_ref = 0
@@ -181,6 +180,7 @@ foreach s regs trimdec timing predec rowdec columns precharge vref sa0 sa1 sa2 s
     let n = n + 1
   end
   let e = (eref + edata)/2
+  let part_{$s} = e
   echo e_{$s}_ref_pj = $&eref
   echo e_{$s}_data_pj = $&edata
   echo e_{$s}_pj = $&e
@@ -198,5 +198,25 @@ echo e_sum_ref_pj = $&total_ref
 echo e_sum_data_pj = $&total_data
 echo e_sum_pj = $&total
 echo sum_against_macro_pct = $&gap
+
+* the plan's parts: trim decode with the timing path, the dummy lines' well supply with the divider
+let sa_pj = part_sa0 + part_sa1 + part_sa2 + part_sa3
+let timing_pj = part_timing + part_trimdec
+let latches_pj = part_regs
+let predec_pj = part_predec
+let rowdec_pj = part_rowdec
+let precharge_pj = part_precharge
+let columns_pj = part_columns
+let divider_pj = part_vref + part_refline
+let total_pj = part_macro
+echo sa_pj = $&sa_pj
+echo timing_pj = $&timing_pj
+echo latches_pj = $&latches_pj
+echo predec_pj = $&predec_pj
+echo rowdec_pj = $&rowdec_pj
+echo precharge_pj = $&precharge_pj
+echo columns_pj = $&columns_pj
+echo divider_pj = $&divider_pj
+echo total_pj = $&total_pj
 .endc
 .end

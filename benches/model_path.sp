@@ -18,12 +18,11 @@ Vc0 C0 0 {vdd*(code - 2*floor(code/2))}
 Vc1 C1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vc2 C2 0 {vdd*floor(code/4)}
 
-* the macro's registers: the clock pin's load and START's source
-xreg CLK LO LO VDD LO LO LO LO LO C0 C1 C2 PRE_N
-+ AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 START REFL TRL0 TRL1 TRL2 VDD VSS rom_regs
+* the macro's latches: the clock pin's load and START's source
+xreg CLK LO LO VDD LO LO LO LO LO AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 START REFL VDD VSS rom_regs
 
 * timing path and rows
-xtdec TRL0 TRL1 TRL2 EN0 EN1 EN2 EN3 EN4 EN5 EN6 VDD VSS rom_trimdec
+xtdec C0 C1 C2 EN0 EN1 EN2 EN3 EN4 EN5 EN6 VDD VSS rom_trimdec
 xtim START EN0 EN1 EN2 EN3 EN4 EN5 EN6 PRE_N TRIP WDC SAE RBL VDD VSS rom_timing
 xpd AQ2 AQ3 AQ4 AQ5 REFL WDC TRIP PA0 PA1 PA2 PA3 PAR PB0 PB1 PB2 PB3 PBREF VDD VSS rom_predec
 xrd PA0 PA1 PA2 PA3 PAR PB0 PB1 PB2 PB3 PBREF

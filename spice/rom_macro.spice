@@ -1,9 +1,8 @@
 .subckt rom_macro CLK CEN_N A0 A1 A2 A3 A4 A5 REF TRIM0 TRIM1 TRIM2 DOUT0 DOUT1 DOUT2 DOUT3 VDD VSS
-* registers, enable toggle, ref and trim latches
-xreg CLK CEN_N A0 A1 A2 A3 A4 A5 REF TRIM0 TRIM1 TRIM2 PRE_N
-+ AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 START REFL TRL0 TRL1 TRL2 VDD VSS rom_regs
-* timing path
-xtdec TRL0 TRL1 TRL2 EN0 EN1 EN2 EN3 EN4 EN5 EN6 VDD VSS rom_trimdec
+* address, enable and ref latches, start gate
+xreg CLK CEN_N A0 A1 A2 A3 A4 A5 REF AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 START REFL VDD VSS rom_regs
+* timing path; TRIM is static in user reads and changes only in precharge, so it is not latched
+xtdec TRIM0 TRIM1 TRIM2 EN0 EN1 EN2 EN3 EN4 EN5 EN6 VDD VSS rom_trimdec
 xtim START EN0 EN1 EN2 EN3 EN4 EN5 EN6 PRE_N TRIP WDC SAE RBL VDD VSS rom_timing
 
 * rows
