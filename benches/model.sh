@@ -60,4 +60,10 @@ code=$(figure model_read_tb trim_code)
 
 # the macro at the model's landing code
 spice model_read "code=$code"
+
+# the macro's reference reads at the model's first pass and the code below it
+[ "$(figure model_read_tb trim_fail)" = 0 ] || fail "the model's search ended in trim_fail"
+hi=$((code - 1))
+lo=$(( code >= 2 ? code - 2 : 0 ))
+spice model_landing "lo=$lo" "hi=$hi"
 tclsh benches/model_post.tcl compare "$dir" || fail "no comparison of the model's read with the macro's"

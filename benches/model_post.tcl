@@ -20,11 +20,23 @@ proc params {dir corner vdd} {
         model_path, model_sa and sa_offset" "vdd $vdd"]
     foreach {deck names} {
         model_column {v_ref_drop i_cell i_leak c_line}
-        model_replica {c_rbl v_trip i_rep0 i_rep1 i_rep2 i_rep3 i_rep4 i_rep5 i_rep6 i_rep7}
+        model_replica {c_rbl v_trip}
         model_path {t_clk_start t_start_rl t_start_wl t_wl_edge t_trip_fall t_trip_sae}
         model_sa {t_sa_rise t_sa_fall}
     } {
         foreach k $names { lappend L "$k [figure [file join $dir $deck.log] $k]" }
+    }
+    # replica current: the mean over a read's discharge at each code, i_rep = c_rbl v_trip / window
+    # The replica bench gives each code's window; the path bench, with the macro's own loads on
+    # DONE, PRE_N and SAE, gives code 3's, and the difference is the same at every code.
+    set rep [file join $dir model_replica.log]
+    set c_rbl [figure $rep c_rbl]
+    set v_trip [figure $rep v_trip]
+    set shift [expr {[figure [file join $dir model_path.log] t_path_replica] - [figure $rep t_replica_c3]}]
+    for {set c 0} {$c < 8} {incr c} {
+        set window [expr {[figure $rep t_replica_c$c] + $shift}]
+        if {$window <= 0} { fail "replica window at code $c is not positive" }
+        lappend L "i_rep$c [format %.6g [expr {$c_rbl * $v_trip / $window}]]"
     }
     lappend L "sa_offset [expr {[figure [file join $dir sa_offset.log] offset_mv] / 1000.0}]"
     return [join $L \n]\n
@@ -45,7 +57,21 @@ proc compare {dir} {
     set path [file join $dir model_path.log]
     set sa [file join $dir model_sa.log]
     set sa_dout [expr {max([figure $sa t_sa_rise], [figure $sa t_sa_fall])}]
-    dict create trim_code [figure $tb trim_code] trim_fail [figure $tb trim_fail] \
+    # landing: the macro's eight reference reads at the model's first pass and at the code below
+    set code [figure $tb trim_code]
+    if {[figure $tb trim_fail] != 0} { fail "the model's search ended in trim_fail" }
+    set land [file join $dir model_landing.log]
+    set hi_pass [expr {[figure $land ref_errors_hi] == 0}]
+    set lo_pass [expr {$code >= 2 && [figure $land ref_errors_lo] == 0}]
+    if {!$hi_pass} {
+        set macro_code [expr {$code + 1}]
+    } elseif {$lo_pass} {
+        set macro_code [expr {$code - 1}]
+    } else {
+        set macro_code $code
+    }
+    dict create trim_code $code trim_fail [figure $tb trim_fail] \
+        macro_landing_code $macro_code landing_diff [expr {$macro_code - $code}] \
         access_ns $model macro_access_ns $macro \
         access_err_pct [expr {100.0 * abs($model - $macro) / $macro}] \
         swing0_mv [figure $tb swing0_mv] signal_mv [figure $tb signal_mv] \

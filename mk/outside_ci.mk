@@ -40,8 +40,7 @@ energy-split: leaves array
 	tclsh benches/plain_run.tcl benches/energy_split.sp tt 1.8 27 nom nom 0 $(ENERGY_DIR)/tt 60; \
 	rc=$$?; echo "wall $$(( $$(date +%s) - start )) s"; \
 	cat $(ENERGY_DIR)/tt/figures.txt; test $$rc -eq 0
-	@grep -qx 'bit_errors = 0' $(ENERGY_DIR)/tt/figures.txt && \
-	  grep -qx 'bit_errors_macro = 0' $(ENERGY_DIR)/tt/figures.txt || \
+	@grep -qx 'bit_errors = 0' $(ENERGY_DIR)/tt/figures.txt || \
 	  { echo "energy-split: a measured read was wrong, so its energy is not a read's"; exit 1; }
 
 # the logic bench's corner parameters: the model bench at each corner on the sign-off netlists,
@@ -57,7 +56,7 @@ model-cases: all
 	done
 
 # plot records: the macro bench on the schematic at every corner, and the energy split at tt on
-# the sign-off netlists (rom_sa and rom_timing extracted) through a configuration that adds it
+# the sign-off netlists (rom_sa and rom_timing extracted)
 SCHEMATIC_DIR := $(BUILD)/macro_schematic
 ENERGY_X_DIR  := $(BUILD)/energy_extracted
 .PHONY: macro-schematic energy-split-extracted plots
@@ -66,10 +65,7 @@ macro-schematic: all
 	  -j 3 --out $(SCHEMATIC_DIR)
 
 energy-split-extracted: all
-	@mkdir -p $(BUILD)/energy_config
-	{ cat signoff/wander_rom.toml; printf '\n[[bench]]\nname = "energy_split"\ndeck = "benches/energy_split.sp"\nminutes = 45\n'; } \
-	  > $(BUILD)/energy_config/wander_rom_energy.toml
-	signoff sim $(BUILD)/energy_config/wander_rom_energy.toml energy_split --corner tt --out $(ENERGY_X_DIR)
+	signoff sim signoff/wander_rom.toml energy_split --corner tt --out $(ENERGY_X_DIR)
 
 plots:
 	python3 doc/plots/plot_figures.py

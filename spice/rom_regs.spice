@@ -11,6 +11,7 @@ xlref REF CLK VSS VSS VDD VDD REFL sky130_fd_sc_hd__dlxtn_1
 
 * start = clk and the latched enable
 * CENL is held while CLK is high and moves only after CLK has fallen, so START cannot glitch.
-* and2b_4: two stages from CLK into the timing block's start inverters and their drawn wire
-xst CENL CLK VSS VSS VDD VDD START sky130_fd_sc_hd__and2b_4
+* and2b_2: two stages from CLK into the timing block's start inverters and their drawn wire;
+* and2b_4 was 11 ps faster at tt for 0.02 pJ more a read
+xst CENL CLK VSS VSS VDD VDD START sky130_fd_sc_hd__and2b_2
 .ends rom_regs
