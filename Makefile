@@ -47,6 +47,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 include mk/logic.mk
 include mk/flow.mk
 include mk/outside_ci.mk
+include mk/pins.mk
 
 # project tests
 test: all
@@ -55,6 +56,7 @@ test: all
 	tclsh tests/test_macro_measure.tcl
 	tclsh tests/test_ladder_measure.tcl
 	tclsh tests/test_model_post.tcl
+	tclsh tests/test_pin_timing.tcl
 	$(MAKE) logic-test
 	$(MAKE) logic-cosim-check
 
