@@ -20,16 +20,12 @@ set_load 0.010 [all_outputs]
 set_input_delay -clock clk -max 3.355 [get_ports {dout[*]}]
 set_input_delay -clock clk -min 2.022 [get_ports {dout[*]}]
 
-# macro input cells: -max is setup and -min is minus hold, from the ss_n40C_1v60 and ff_n40C_1v95
-# Liberty at clock and data slews of 0.05 to 0.5 ns, rounded up. A: dfxtp_1, 0.61 and 0.04 ns.
-# CEN_N: inv_1 and xor2_1 to a dfxtp_4, 0.90 ns and a negative hold. REF, TRIM: dlxtn_1, taken as
-# a flop for setup (0.56 ns), with a negative hold at PRE_N's rise, which is up to 0.8 ns after CLK.
-set_output_delay -clock clk -max 0.7 [get_ports {m_a[*]}]
-set_output_delay -clock clk -min -0.1 [get_ports {m_a[*]}]
-set_output_delay -clock clk -max 1.0 [get_ports m_cen_n]
-set_output_delay -clock clk -min -0.1 [get_ports m_cen_n]
-set_output_delay -clock clk -max 0.7 [get_ports {m_ref m_trim[*]}]
-set_output_delay -clock clk -min -0.8 [get_ports {m_ref m_trim[*]}]
+# A, CEN_N, REF and TRIM: the macro's setup and hold at its pins, from the pin timing bench
+source [file join [file dirname $::env(ROM_TRIM_SDC)] macro_pins.sdc]
+
+# TRIM is not latched: it must hold through the high phase, in which the read uses it, so it
+# may change only after the falling edge, where rom_trim launches it
+set_output_delay -clock clk -min [expr {-0.5 * [get_property [get_clocks clk] period]}] [get_ports {m_trim[*]}]
 
 # user pins: 2 ns outside, in and out
 # rst_n is timed as an input (recovery and removal), so its release must come from a reset

@@ -58,7 +58,9 @@ set listed [regexp -all -line {^\s*violation type:} [read $f]]
 close $f
 if {$listed != $drc} { fail "5_route_drc.rpt lists $listed routing violations, the router counted $drc" }
 
-# each corner in a session of its own, on the routed layout with its extracted wires
+# each corner in a session of its own, on the routed layout with its extracted wires; the SDC
+# finds the macro pins' file beside itself through ROM_TRIM_SDC, as in the flow
+set ::env(ROM_TRIM_SDC) $root/flow/rom_trim.sdc
 set session {
   read_liberty @lib@
   read_db @odb@
