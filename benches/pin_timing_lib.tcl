@@ -1,6 +1,3 @@
-# Procedures of the pin timing bench (benches/pin_timing.tcl) and of its test. Times are in
-# seconds inside a run's waveforms and in picoseconds everywhere else.
-
 proc pins_error {message} { error "pin_timing: $message" }
 
 # a plain decimal number (Tcl's own test would also take nan and inf)
@@ -363,6 +360,7 @@ proc wave_vectors {} {
 }
 
 # waveforms
+# Times here are in seconds, as ngspice writes them; offsets and delays leave in ps.
 # wrdata with one scale: a header of names, then a row of time and values a point
 proc read_waves {path} {
     if {[catch {open $path r} f]} { pins_error "no waveforms in $path" }

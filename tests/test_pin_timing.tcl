@@ -159,6 +159,10 @@ set v [judge_slot $w $slot 0 10e-9 1.8]
 check "right read passes" {[dict get $v pass]} [dict get $v why]
 check "setup offset 150 ps" {[near [dict get $v offsets a1_rise_setup] 150 0.5]} [dict get $v offsets]
 check "access 1.8 ns" {[near [dict get $v access_ps] 1800 0.5]}
+set v [judge_slot [make_waves [dict replace [good_nodes] DOUT1 {0 1.8 7.35e-9 1.8 7.45e-9 0}] 16e-9] $slot 0 10e-9 1.8]
+check "access from the last bit to move: DOUT1" {[near [dict get $v access_ps] 2200 0.5]}
+set v [judge_slot [make_waves [dict replace [good_nodes] DOUT3 {0 0 7.75e-9 0 7.85e-9 1.8}] 16e-9] $slot 0 10e-9 1.8]
+check "and DOUT3" {[near [dict get $v access_ps] 2600 0.5]}
 set v [judge_slot $w [dict replace $slot kind hold] 0 10e-9 1.8]
 check "the same edge as a hold offset is -150 ps" {[near [dict get $v offsets a1_rise_setup] -150 0.5]}
 set v [judge_slot $w [dict replace $slot expect 1000] 0 10e-9 1.8]
@@ -207,6 +211,10 @@ check "a runt below half the supply does not" {[dict get $v pass]}
 set nodes [dict create CLKM [dict get [good_nodes] CLKM] TRIM0M {0 1.8 0.15e-9 1.8 0.25e-9 0} \
     TRIM2M {0 0 0.1e-9 0 0.2e-9 1.8} EN4 {0 1.8 0.3e-9 1.8 0.4e-9 0} EN3 {0 0 0.5e-9 0 0.6e-9 1.8}]
 check "trim decoder delay 350 ps" {[near [trim_decode [make_waves $nodes 16e-9] 0 10e-9 1.8] 350 0.5]}
+set swapped [dict replace $nodes TRIM0M {0 1.8 0.05e-9 1.8 0.15e-9 0} TRIM2M {0 0 0.2e-9 0 0.3e-9 1.8} \
+    EN4 {0 1.8 0.6e-9 1.8 0.7e-9 0} EN3 {0 0 0.4e-9 0 0.5e-9 1.8}]
+check "from the later pin and the later line in the other order: 400 ps" \
+    {[near [trim_decode [make_waves $swapped 16e-9] 0 10e-9 1.8] 400 0.5]}
 dict unset nodes EN3
 dict unset nodes EN4
 check "no enable line moving is refused" {[refuses {trim_decode [make_waves $nodes 16e-9] 0 10e-9 1.8} "*no trim code*"]}
