@@ -116,7 +116,6 @@ if {[catch {
     # A run opens with a read of the enable tests' prelude word, so that the tests that expect no
     # read can follow it at once, or else with a disabled cycle.
     set finals {}
-    set access_at {}
     set run 0
     while 1 {
         lassign [search_next $search] triples search
@@ -166,7 +165,6 @@ if {[catch {
                     set y [dict get $verdict offsets $name]
                     dict set lag $name [expr {$y - [dict get $c x]}]
                     set search [search_result $search $name $y [dict get $verdict pass] [dict get $slot final]]
-                    if {[dict exists $verdict access_ps]} { dict set access_at $name $y [dict get $verdict access_ps] }
                     puts stderr [format "run %d %-16s %7.1f ps%s: %s" $run $name $y \
                         [expr {[dict get $slot final] ? " (final)" : ""}] \
                         [expr {[dict get $verdict pass] ? "right" : [join [dict get $verdict why] ", "]}]]
@@ -180,20 +178,10 @@ if {[catch {
 
     # figures, each the worst over its tests
     set figures {}
-    # and the latest DOUT in the reads at each test's bound: a late input can start a read late
     foreach g {setup_a hold_a setup_ref hold_ref setup_cen hold_cen} {
         lassign [search_figure $search $g] value worst
         dict set figures ${g}_ps $value
         puts stderr "$g: [format %.1f $value] ps ($worst)"
-        set late ""
-        foreach name [dict get $search groups $g tests] {
-            set y [dict get $search tests $name final]
-            if {[dict exists $access_at $name $y]} {
-                set a [dict get $access_at $name $y]
-                if {$late eq "" || $a > $late} { set late $a }
-            }
-        }
-        if {$late ne ""} { dict set figures ${g}_access_ps $late }
     }
     dict set figures trim_decode_ps $scale
 } message]} {
