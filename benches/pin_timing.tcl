@@ -41,9 +41,9 @@ set opts [dict create dir $dir tclk 10e-9 edge 100e-12 vdd $vdd tmax 1n options 
     includes [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $kitcells] blocks $blocks]
 
 # The search starts from offsets in proportion to the trim decoder's delay, measured first: at
-# tt, ss_cold and ff_hot every setup lay between 0.46 and 0.59 of it and every hold between
-# -0.26 and -0.24. Its first step is 0.07 of it; its resolution and the final check's guard
-# are in ps.
+# tt, ss_cold and ff_hot every setup figure lay between 0.46 and 0.60 of it and every hold
+# figure between -0.24 and -0.20. Its first step is 0.07 of it; its resolution and the final
+# check's guard are in ps.
 set start {setup 0.44 hold -0.28}
 set first_step 0.07
 set resolution 8

@@ -33,5 +33,9 @@ per test and run, though the six address latches are one kit cell on one clock n
 - A failure above a test's passing offset takes the pass back; a pass below a failure counts
   for nothing. The figure is therefore above every failure seen.
 - The search starts from offsets in proportion to the trim decoder's delay, measured in a
-  first short run: every setup lay between 0.46 and 0.59 of it and every hold between -0.26
-  and -0.24 at tt, ss_cold and ff_hot, so the first run splits the two edges of each pin.
+  first short run: every setup figure lay between 0.46 and 0.60 of it and every hold figure
+  between -0.24 and -0.20 at tt, ss_cold and ff_hot, so the first run splits the two edges of
+  each pin.
+
+With these the bench closed in 8 runs at tt and ss_cold and 6 at ff_hot, 4.4 to 6 minutes a
+corner on one thread with two corners running together (make macro-pins, extracted).
