@@ -53,16 +53,16 @@ xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLREF 0 rom_array
 
 * columns and sensing
-xcs AQ0 AQ1 PRE_N MUX_N0 MUX_N1 MUX_N2 MUX_N3 vdd_columns 0 rom_colsel
+xcs AQ0 AQ1 MUX_N0 MUX_N1 MUX_N2 MUX_N3 vdd_columns 0 rom_colsel
 xcm BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + SL0 SL1 SL2 SL3 MUX_N0 MUX_N1 MUX_N2 MUX_N3 vdd_columns rom_colmux
 xpc BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+ SL0 SL1 SL2 SL3 RL0 RL1 RL2 RL3 PRE_N VREF vdd_precharge 0 rom_precharge
++ SL0 SL1 SL2 SL3 PRE_N PRE vdd_precharge 0 rom_precharge
 xvr VREF vdd_vref 0 rom_vref
-xrl0 RL0 vdd_refline 0 rom_refline
-xrl1 RL1 vdd_refline 0 rom_refline
-xrl2 RL2 vdd_refline 0 rom_refline
-xrl3 RL3 vdd_refline 0 rom_refline
+xrl0 RL0 PRE_N PRE VREF vdd_refline 0 rom_refline
+xrl1 RL1 PRE_N PRE VREF vdd_refline 0 rom_refline
+xrl2 RL2 PRE_N PRE VREF vdd_refline 0 rom_refline
+xrl3 RL3 PRE_N PRE VREF vdd_refline 0 rom_refline
 xsa0 SL0 RL0 SAE DOUT0 vdd_sa0 0 rom_sa
 xsa1 SL1 RL1 SAE DOUT1 vdd_sa1 0 rom_sa
 xsa2 SL2 RL2 SAE DOUT2 vdd_sa2 0 rom_sa

@@ -12,7 +12,7 @@ xarr BL0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 xcm BL0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + SL0 VDD VDD VDD LO VDD VDD VDD VDD rom_colmux
 xpc BL0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ SL0 VDD VDD VDD VREF VREF VREF VREF VDD VREF VDD VSS rom_precharge
++ SL0 VDD VDD VDD VDD PRE VDD VSS rom_precharge
 xsa0 SL0 VREF LO DOUT0 VDD VSS rom_sa
 xvr VREF VDD VSS rom_vref
 

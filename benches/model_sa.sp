@@ -14,7 +14,9 @@ Vclk CLKS 0 PWL(0 0 1n 0 1.05n {vdd} 6n {vdd} 6.05n 0 11n 0 11.05n {vdd} 16n {vd
 + 21n 0 21.05n {vdd} 26n {vdd} 26.05n 0)
 Xbclk CLKS VSS VSS VDD VDD CLK sky130_fd_sc_hd__buf_2
 Xbpre CLK VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_4
-Xcs VSS VSS PRE_N MUX_N0 MUX_N1 MUX_N2 MUX_N3 VDD VSS rom_colsel
+* PRE for the kick cancel, as rom_precharge makes it
+XiPRE PRE_N VSS VSS VDD VDD PRE sky130_fd_sc_hd__inv_1
+Xcs VSS VSS MUX_N0 MUX_N1 MUX_N2 MUX_N3 VDD VSS rom_colsel
 * SAE 1.5 ns into each read
 Vsae SAES 0 PWL(0 0 2.5n 0 2.55n {vdd} 6n {vdd} 6.05n 0 12.5n 0 12.55n {vdd} 16n {vdd} 16.05n 0
 + 22.5n 0 22.55n {vdd} 26n {vdd} 26.05n 0)
@@ -23,12 +25,11 @@ Xbsae SAES VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
 * RL sampled from VREF (0.9 of the supply); SL precharged from a level the signal below, above,
 * then below it (reads 0, 1, 0)
 Xvref VREF VDD VSS rom_vref
-Xrlp RL PRE_N VREF VDD rom_rlpre
-Xrl RL VDD VSS rom_refline
+Xrl RL PRE_N PRE VREF VDD VSS rom_refline
 Vpre VPRES 0 PWL(0 {0.9*vdd-signal} 8n {0.9*vdd-signal} 8.5n {0.9*vdd+signal}
 + 18n {0.9*vdd+signal} 18.5n {0.9*vdd-signal})
 Rpre VPRES VPRE 100
-Xld SL MUX_N0 MUX_N1 MUX_N2 MUX_N3 PRE_N VPRE VDD VSS sa_load
+Xld SL MUX_N0 MUX_N1 MUX_N2 MUX_N3 PRE_N PRE VPRE VDD VSS sa_load
 
 Xsa SL RL SAE DOUT VDD VSS rom_sa
 Xff CLK DOUT VSS VSS VDD VDD Q sky130_fd_sc_hd__dfxtp_1

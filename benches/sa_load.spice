@@ -1,11 +1,17 @@
-.subckt sa_load SL MUX_N0 MUX_N1 MUX_N2 MUX_N3 PRE_N VPRE VDD VSS
+.subckt sa_load SL MUX_N0 MUX_N1 MUX_N2 MUX_N3 PRE_N PRE VPRE VDD VSS
 * column mux of one group
 Xm0 BL0 SL MUX_N0 VDD rom_mux
 Xm1 BL1 SL MUX_N1 VDD rom_mux
 Xm2 BL2 SL MUX_N2 VDD rom_mux
 Xm3 BL3 SL MUX_N3 VDD rom_mux
-* SL's precharge device, fed from the SL level
-Xpre SL PRE_N VPRE rom_pre
+* SL's and the selected bitline's precharge devices, fed from the SL level as RL's twins are
+* fed from VREF; the unselected bitlines are precharged from VDD as in the macro
+XpSL SL PRE_N VPRE VDD rom_rlpre
+XpBL0 BL0 PRE_N VPRE VDD rom_rlpre
+XpBL1 BL1 PRE_N VDD rom_pre
+XpBL2 BL2 PRE_N VDD rom_pre
+XpBL3 BL3 PRE_N VDD rom_pre
+XcSL SL PRE VDD rom_cancel
 * sl wire estimate, as in rom_colmux
 Cw_SL SL VDD 1.6f  $ wire estimate: 16 um of met1 at 0.1 fF/um
 * bitline 0: 17 contacted drains, cells off, capacitor and wire as in rom_array

@@ -13,21 +13,22 @@ Vdds VDDS 0 {vdd + delta/0.9}
 * clock: 100 MHz, high 1-6 ns and 11-16 ns, 50 ps edges, through kit buffers
 Vclk CLKS 0 PWL(0 0 1n 0 1.05n {vdd} 6n {vdd} 6.05n 0 11n 0 11.05n {vdd} 16n {vdd} 16.05n 0)
 Xbclk CLKS VSS VSS VDD VDD CLK sky130_fd_sc_hd__buf_2
-* PRE_N = CLK in an enabled cycle (buf_4: it drives 20 precharge gates in the macro)
+* PRE_N = CLK in an enabled cycle (buf_4: it drives 28 precharge gates and PRE's inverter in the macro)
 Xbpre CLK VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_4
+* PRE for the kick cancel, as rom_precharge makes it
+XiPRE PRE_N VSS VSS VDD VDD PRE sky130_fd_sc_hd__inv_1
 * column select, column 0 of the group selected
-Xcs VSS VSS PRE_N MUX_N0 MUX_N1 MUX_N2 MUX_N3 VDD VSS rom_colsel
+Xcs VSS VSS MUX_N0 MUX_N1 MUX_N2 MUX_N3 VDD VSS rom_colsel
 * SAE: 1.5 ns into each read, falls with the clock, through a kit buffer
 Vsae SAES 0 PWL(0 0 2.5n 0 2.55n {vdd} 6n {vdd} 6.05n 0 12.5n 0 12.55n {vdd} 16n {vdd} 16.05n 0)
 Xbsae SAES VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
 
 * RL: dummy line, sampled from VREF
 Xvref VREF VDD VSS rom_vref
-Xrlp RL PRE_N VREF VDD rom_rlpre
-Xrl RL VDD VSS rom_refline
+Xrl RL PRE_N PRE VREF VDD VSS rom_refline
 * SL: bitline load, precharged from VPRE = VREF + delta, so SL - RL at SAE steps with delta
 Xvrs VPRE VDDS VSS rom_vref
-Xld SL MUX_N0 MUX_N1 MUX_N2 MUX_N3 PRE_N VPRE VDD VSS sa_load
+Xld SL MUX_N0 MUX_N1 MUX_N2 MUX_N3 PRE_N PRE VPRE VDD VSS sa_load
 
 * the sense amplifier and its load
 Xsa SL RL SAE DOUT VDD VSS rom_sa

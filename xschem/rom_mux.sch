@@ -4,20 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {column pass device, all four of a group on in precharge} -200 -200 0 0 0.2 0.2 {}
-T {1.0/0.15: sl follows bl within 30 ps, little turn-off charge on sl} 60 -60 0 0 0.2 0.2 {}
+T {column pass device, on while its column is selected} -200 -200 0 0 0.2 0.2 {}
+T {1.8/0.15: sl follows bl to 0.96 of its swing at sae at 1.62 V, -40 C (0.95 at 1.5)} 60 -60 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -150 -100 0 0 {name=p1 lab=BL}
 C {devices/iopin.sym} -150 -70 0 0 {name=p2 lab=SL}
 C {devices/ipin.sym} -150 -40 0 0 {name=p3 lab=SEL_N}
 C {devices/iopin.sym} -150 -10 0 0 {name=p4 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15
-W=1.0
+W=1.8
 nf=1
 mult=1
-ad="'1.0*0.29'" pd="'2*(1.0+0.29)'"
-as="'1.0*0.29'" ps="'2*(1.0+0.29)'"
-nrd="'0.29/1.0'" nrs="'0.29/1.0'"
+ad="'1.8*0.29'" pd="'2*(1.8+0.29)'"
+as="'1.8*0.29'" ps="'2*(1.8+0.29)'"
+nrd="'0.29/1.8'" nrs="'0.29/1.8'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
