@@ -5,12 +5,13 @@ V {}
 S {}
 E {}
 T {VREF divider unit} -200 -200 0 0 0.3 0.3 {}
-T {W 0.69 is twice as long as a 0.35 unit at equal R, for half the mismatch
-L 50 gives about 24 kOhm, so ten draw 6.2 uA (ss_cold) to 9.0 uA (ff_hot)
-a unit's sigma of 0.35% leaves VREF a sigma under 1 mV} 40 -60 0 0 0.2 0.2 {}
+T {W 0.35: a quarter of the poly of a 0.69 unit at equal R, so a quarter of the charge
+that its substrate capacitance takes from VREF at power-up
+L 122.5 gives about 123 kOhm, so ten draw 1.46 uA at tt
+a unit's sigma of 0.31% leaves VREF a sigma of about 0.5 mV} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1
-W=0.69
-L=50
+W=0.35
+L=122.5
 model=res_high_po
 spiceprefix=X
 mult=1}
