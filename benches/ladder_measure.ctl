@@ -8,6 +8,7 @@ save v(CLKM) v(VDDM) v(xrom.SAE) v(xrom.TRIP) v(xrom.SL0) v(xrom.SL2) v(xrom.WLR
 + v(xrom.xtim.STARTB) v(xrom.xtim.DC) v(xrom.xtim.RL0) v(xrom.xtim.RL1) v(xrom.xtim.RL2) v(xrom.xtim.RL3) v(xrom.xtim.RL4)
 + v(xrom.BL0) v(xrom.BL2) v(xrom.BL5) v(xrom.BL7) v(xrom.BL8) v(xrom.BL10) v(xrom.BL13) v(xrom.BL15)
 + v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3)
+save v(xrom.VREF) v(xrom.PRE_N) v(xrom.RL0) v(xrom.RL2)
 tran 5p 205n 0 50p
 let vh = c_vdd_p/2
 let v10 = c_vdd_p/10
@@ -147,4 +148,96 @@ echo sae_after_wl_off_min_ps = $&aftmin
 echo sae_after_wl_off_max_ps = $&aftmax
 echo bl_lowest_mv = $&blmv
 echo rbl_lowest_mv = $&rblmv
+* lines: the mux, the threshold, VREF and the restore
+* each line's swing runs from its own level as the wordline passes 10% of the supply; SL0 reads
+* BL0 and SL2 reads BL8 at word 0; the threshold is VDD less RL at SAE beside those two lines
+* VREF is taken as PRE_N rises and RL holds its sample
+* each saved line is taken 4 ns after PRE_N falls, against VDD, and RL against VREF
+let ratiomin = 1e6
+let thmin = 1e6
+let restmax = 0
+let verrmax = 0
+let n = 12
+while n lt 20
+  let c = n - 12
+  let t0 = 5n + n*10n
+  let t1 = t0 + 10n
+  meas tran pxm max v(xrom.PRE_N) from=$&t0 to=$&t1
+  meas tran pnm min v(xrom.PRE_N) from=$&t0 to=$&t1
+  let okp = (pxm gt vh) * (pnm lt vh)
+  if okp lt 1
+    echo ladder_incomplete: cycle $&n has no PRE_N edge
+    quit 1
+  end
+  meas tran tsae when v(xrom.SAE)=$&vh rise=1 from=$&t0 to=$&t1
+  meas tran twl10 when v(xrom.WLREF)=$&v10 rise=1 from=$&t0 to=$&t1
+  meas tran tpf when v(xrom.PRE_N)=$&vh fall=1 from=$&tsae to=$&t1
+  meas tran tpr when v(xrom.PRE_N)=$&vh rise=1 from=$&t0 to=$&tsae
+  meas tran vrs find v(xrom.VREF) at=$&tpr
+  meas tran vds find v(VDDM) at=$&tpr
+  let verr = 100*abs(vrs/(0.9*vds) - 1)
+  if verr gt verrmax
+    let verrmax = verr
+  end
+  meas tran vd find v(VDDM) at=$&tsae
+  meas tran sla find v(xrom.SL0) at=$&twl10
+  meas tran sls find v(xrom.SL0) at=$&tsae
+  meas tran bla find v(xrom.BL0) at=$&twl10
+  meas tran bls find v(xrom.BL0) at=$&tsae
+  meas tran rls find v(xrom.RL0) at=$&tsae
+  let ratio0 = (sla - sls)/(bla - bls)
+  let th0 = vd - rls
+  meas tran sla find v(xrom.SL2) at=$&twl10
+  meas tran sls find v(xrom.SL2) at=$&tsae
+  meas tran bla find v(xrom.BL8) at=$&twl10
+  meas tran bls find v(xrom.BL8) at=$&tsae
+  meas tran rls find v(xrom.RL2) at=$&tsae
+  let ratio2 = (sla - sls)/(bla - bls)
+  let th2 = vd - rls
+  let ratioc = ratio0
+  if ratio2 lt ratioc
+    let ratioc = ratio2
+  end
+  let thc = th0
+  if th2 lt thc
+    let thc = th2
+  end
+  let thmv = 1000*thc
+  echo sl_bl_ratio_c$&c = $&ratioc
+  echo threshold_mv_c$&c = $&thmv
+  if c gt 0
+    if c lt 5
+      if ratioc lt ratiomin
+        let ratiomin = ratioc
+      end
+    end
+    if c lt 6
+      if thc/vd lt thmin
+        let thmin = thc/vd
+      end
+    end
+  end
+  let tr = tpf + 4n
+  meas tran vrr find v(xrom.VREF) at=$&tr
+  foreach l RL0 RL2
+    meas tran vl find v(xrom.$l) at=$&tr
+    let dv = 1000*abs(vl - vrr)
+    if dv gt restmax
+      let restmax = dv
+    end
+  end
+  meas tran vdr find v(VDDM) at=$&tr
+  foreach l SL0 SL2 BL0 BL2 BL5 BL7 BL8 BL10 BL13 BL15
+    meas tran vl find v(xrom.$l) at=$&tr
+    let dv = 1000*abs(vdr - vl)
+    if dv gt restmax
+      let restmax = dv
+    end
+  end
+  let n = n + 1
+end
+echo sl_bl_ratio_min = $&ratiomin
+echo threshold_vdd_min = $&thmin
+echo vref_error_pct = $&verrmax
+echo restore_mv = $&restmax
 .endc
