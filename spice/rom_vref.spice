@@ -13,8 +13,8 @@ XR8 nd7 nd8 VSS rom_res
 XR9 nd8 VSS VSS rom_res
 * decap
 * The four RL lines hang on VREF in precharge, and at power-up they and the divider's substrate
-* capacitance take the charge of about 17.4 units from VDD (17 to 18 over the corners), so every
-* unit goes to VDD and VREF rises with the supply instead of settling through 111 kOhm.
+* capacitance take about the charge that 18 units pass from VDD, so every unit goes to VDD and
+* VREF rises with the supply instead of settling through 111 kOhm for a microsecond.
 * A unit is 2 fF/um2 over (7 + 0.15) um squared, about 102 fF. Interdigitate R and C in layout.
 XC1 VDD VREF sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XC2 VDD VREF sky130_fd_pr__cap_mim_m3_1 w=7 l=7
