@@ -4,74 +4,78 @@ K {}
 V {}
 S {}
 E {}
-T {p 2.0 each, 2-stack: start of the wordline, copied by the replica enables} 160 -120 0 0 0.2 0.2 {}
-T {n 0.6: precharge end only} 160 100 0 0 0.2 0.2 {}
+T {p 1.5 each, 2-stack: pa line rise, the start of the wordline after the delayed start} 60 -120 0 0 0.2 0.2 {}
+T {decode B at the supply: settled before A falls} 60 -200 0 0 0.2 0.2 {}
+T {n 0.42: pa falls with START, untimed} 180 60 0 0 0.2 0.2 {}
+N 20 -190 20 -220 {lab=VDD}
+N 20 -130 20 -90 {lab=n1}
+N 20 -30 20 0 {lab=Y}
+N 20 0 20 30 {lab=Y}
+N 20 0 140 0 {lab=Y}
+N 140 0 140 30 {lab=Y}
+N 140 0 200 0 {lab=Y}
+N 20 90 20 120 {lab=VSS}
+N 20 120 140 120 {lab=VSS}
+N 140 120 140 90 {lab=VSS}
+N -20 -60 -20 0 {lab=A}
+N -20 0 -20 60 {lab=A}
+N -80 0 -20 0 {lab=A}
+N -80 -160 -20 -160 {lab=B}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=M1
 L=0.15
-W=2.0
+W=1.5
 nf=1
 mult=1
-ad="'2.0*0.29'" pd="'2*(2.0+0.29)'"
-as="'2.0*0.29'" ps="'2*(2.0+0.29)'"
-nrd="'0.29/2.0'" nrs="'0.29/2.0'"
+ad="'1.5*0.29'" pd="'2*(1.5+0.29)'"
+as="'1.5*0.29'" ps="'2*(1.5+0.29)'"
+nrd="'0.29/1.5'" nrs="'0.29/1.5'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M2
 L=0.15
-W=2.0
+W=1.5
 nf=1
 mult=1
-ad="'2.0*0.29'" pd="'2*(2.0+0.29)'"
-as="'2.0*0.29'" ps="'2*(2.0+0.29)'"
-nrd="'0.29/2.0'" nrs="'0.29/2.0'"
+ad="'1.5*0.29'" pd="'2*(1.5+0.29)'"
+as="'1.5*0.29'" ps="'2*(1.5+0.29)'"
+nrd="'0.29/1.5'" nrs="'0.29/1.5'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M3
 L=0.15
-W=0.6
+W=0.42
 nf=1
 mult=1
-ad="'0.6*0.29'" pd="'2*(0.6+0.29)'"
-as="'0.6*0.29'" ps="'2*(0.6+0.29)'"
-nrd="'0.29/0.6'" nrs="'0.29/0.6'"
+ad="'0.42*0.29'" pd="'2*(0.42+0.29)'"
+as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
+nrd="'0.29/0.42'" nrs="'0.29/0.42'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 120 60 0 0 {name=M4
 L=0.15
-W=0.6
+W=0.42
 nf=1
 mult=1
-ad="'0.6*0.29'" pd="'2*(0.6+0.29)'"
-as="'0.6*0.29'" ps="'2*(0.6+0.29)'"
-nrd="'0.29/0.6'" nrs="'0.29/0.6'"
+ad="'0.42*0.29'" pd="'2*(0.42+0.29)'"
+as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
+nrd="'0.29/0.42'" nrs="'0.29/0.42'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -190 0 1 {name=l1 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 20 -160 0 1 {name=l2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 -160 0 0 {name=l3 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 20 -130 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 -90 0 1 {name=l5 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 20 -60 0 1 {name=l6 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 -60 0 0 {name=l7 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l8 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l9 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} -20 60 0 0 {name=l10 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 20 60 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 90 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 140 30 0 1 {name=l13 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 100 60 0 0 {name=l14 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 140 60 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 140 90 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {devices/ipin.sym} -220 -160 0 0 {name=p1 lab=A}
-C {devices/ipin.sym} -220 -130 0 0 {name=p2 lab=B}
-C {devices/opin.sym} -220 -100 0 0 {name=p3 lab=Y}
-C {devices/iopin.sym} -220 -70 0 0 {name=p4 lab=VDD}
-C {devices/iopin.sym} -220 -40 0 0 {name=p5 lab=VSS}
+C {devices/lab_pin.sym} 20 -160 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -60 0 1 {name=l2 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 60 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 140 60 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 100 60 0 0 {name=l5 sig_type=std_logic lab=B}
+C {devices/ipin.sym} -80 0 0 0 {name=p1 lab=A}
+C {devices/ipin.sym} -80 -160 0 0 {name=p2 lab=B}
+C {devices/opin.sym} 200 0 0 0 {name=p3 lab=Y}
+C {devices/iopin.sym} 20 -220 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} 20 120 0 0 {name=p5 lab=VSS}
