@@ -54,6 +54,8 @@ test: all
 	tclsh tests/test_macro_post.tcl
 	tclsh tests/test_macro_measure.tcl
 	tclsh tests/test_ladder_measure.tcl
+	tclsh tests/test_rowdec_measure.tcl
+	tclsh tests/test_line_swings.tcl
 	tclsh tests/test_model_post.tcl
 	$(MAKE) logic-test
 	$(MAKE) logic-cosim-check

@@ -46,7 +46,7 @@ xtdec TRON TRON TROFF EN0 EN1 EN2 EN3 EN4 EN5 EN6 vdd_trimdec 0 rom_trimdec
 xtim START EN0 EN1 EN2 EN3 EN4 EN5 EN6 PRE_N TRIP WDC SAE RBL vdd_timing 0 rom_timing
 
 * rows
-xpd AQ2 AQ3 AQ4 AQ5 REFL WDC TRIP PA0 PA1 PA2 PA3 PAR PB0 PB1 PB2 PB3 PBREF vdd_predec 0 rom_predec
+xpd AQ2 AQ3 AQ4 AQ5 REFL START WDC TRIP PA0 PA1 PA2 PA3 PAR PB0 PB1 PB2 PB3 PBREF vdd_predec 0 rom_predec
 xrd PA0 PA1 PA2 PA3 PAR PB0 PB1 PB2 PB3 PBREF
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLREF vdd_rowdec 0 rom_rowdec
 xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
@@ -122,6 +122,7 @@ save v(CLK) v(SAE) v(xrom.SAE) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3)
 + v(DOUTM0) v(DOUTM1) v(DOUTM2) v(DOUTM3)
 + i(Vregs) i(Vtrimdec) i(Vtiming) i(Vpredec) i(Vrowdec) i(Vcolumns) i(Vprecharge) i(Vvref)
 + i(Vsa0) i(Vsa1) i(Vsa2) i(Vsa3) i(Vrefline) i(Vmacro)
++ v(PA0) v(PA1) v(PA2) v(PA3) v(PAR) v(PB0) v(PB1) v(PB2) v(PB3) v(PBREF)
 tran 5p 165n 0 50p
 let vd = c_vdd_p
 let vh = vd/2
@@ -218,5 +219,50 @@ echo precharge_pj = $&precharge_pj
 echo columns_pj = $&columns_pj
 echo divider_pj = $&divider_pj
 echo total_pj = $&total_pj
+
+* predecode lines: half-supply crossings in each measured read, counted from the falling clock
+* edge before the read's rising edge to the one after it, since the latches pass the read's
+* address while the clock is low; the most by one line, and the rises of all lines together
+* a read with no pa or no pb line rising stops the bench, since its count would mean nothing
+let lv = c_vdd_p/2
+let ltime = time
+let ltime_n = length(ltime)
+let ltime1 = ltime[1,ltime_n-1]
+let cross_max = 0
+let rises_max = 0
+let n = 10
+while n lt 16
+  let ta = n*10n
+  let tb = ta + 10n
+  let win = (ltime1 gt ta) * (ltime1 le tb)
+  let rises_pa = 0
+  let rises_pb = 0
+  foreach l PA0 PA1 PA2 PA3 PAR PB0 PB1 PB2 PB3 PBREF
+    let hi = v($l) gt lv
+    let step = hi[1,ltime_n-1] - hi[0,ltime_n-2]
+    let nr = floor(mean((step gt 0.5)*win)*(ltime_n - 1) + 0.5)
+    let nf = floor(mean((step lt -0.5)*win)*(ltime_n - 1) + 0.5)
+    if nr + nf gt cross_max
+      let cross_max = nr + nf
+    end
+    let line_rises_{$l} = nr
+  end
+  let rises_pa = line_rises_PA0 + line_rises_PA1 + line_rises_PA2 + line_rises_PA3 + line_rises_PAR
+  let rises_pb = line_rises_PB0 + line_rises_PB1 + line_rises_PB2 + line_rises_PB3 + line_rises_PBREF
+  if rises_pa lt 1
+    echo energy_split_incomplete: read $&n has no pa line rising
+    quit 1
+  end
+  if rises_pb lt 1
+    echo energy_split_incomplete: read $&n has no pb line rising
+    quit 1
+  end
+  if rises_pa + rises_pb gt rises_max
+    let rises_max = rises_pa + rises_pb
+  end
+  let n = n + 1
+end
+echo line_crossings_max = $&cross_max
+echo line_rises_max = $&rises_max
 .endc
 .end
