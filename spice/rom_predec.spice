@@ -14,8 +14,8 @@ XiD0 D0_N D0 VDD VSS rom_inv
 
 * pa decode, released by START and started by the delayed start
 * The latches pass the next address while CLK is low and WDC is still low, so a pa line gated
-* by WDC alone would rise in precharge. START falls before the latches open and holds every
-* pa decode high until the next read.
+* by WDC alone would rise in precharge. START falls before the latches' outputs move (by 26 ps
+* at tt, and2b_4 against dlxtn_1) and holds every pa decode high until the next read.
 XnPA0 START A4_N D0 PA0_N VDD VSS rom_nand3
 XnPA1 START A4   D0 PA1_N VDD VSS rom_nand3
 XnPA2 START A4_N D1 PA2_N VDD VSS rom_nand3
