@@ -9,7 +9,7 @@ save v(CLKM) v(VDDM) v(xrom.SAE) v(xrom.TRIP) v(xrom.SL0) v(xrom.SL2) v(xrom.WLR
 + v(xrom.BL0) v(xrom.BL2) v(xrom.BL5) v(xrom.BL7) v(xrom.BL8) v(xrom.BL10) v(xrom.BL13) v(xrom.BL15)
 + v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3)
 save v(xrom.VREF) v(xrom.PRE_N) v(xrom.RL0) v(xrom.RL2)
-tran 5p 205n 0 50p
+tran 5p 206n 0 50p
 let vh = c_vdd_p/2
 let v10 = c_vdd_p/10
 let sw = vector(8)
