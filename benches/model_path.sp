@@ -1,4 +1,4 @@
-* model block: clock to START, START to the lines, trip to the wordline's fall and to SAE
+* model block: clock to START, START to the lines, trip to the wordline's fall and to SAE, a stored 0 at SAE
 .param code=3
 .csparam c_vdd_p={vdd}
 .csparam c_code={code}
@@ -28,26 +28,23 @@ xpd AQ2 AQ3 AQ4 AQ5 REFL START WDC TRIP PA0 PA1 PA2 PA3 PAR PB0 PB1 PB2 PB3 PBRE
 xrd PA0 PA1 PA2 PA3 PAR PB0 PB1 PB2 PB3 PBREF
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLREF VDD VSS rom_rowdec
 
-* loads: the array's gates with its bitlines held at the supply, the column select on the
-* address, the precharge gates and the dummy lines' on PRE_N, the four SAs on SAE
-xarr VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
+* the column as in the macro: word 2 reads 0110, so SL0 and SL3 fall and SL1 and SL2 hold
+xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLREF VSS rom_array
 xcs AQ0 AQ1 MUX_N0 MUX_N1 MUX_N2 MUX_N3 VDD VSS rom_colsel
-xpc VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ VDD VDD VDD VDD PRE_N PRE VDD VSS rom_precharge
+xcm BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ SL0 SL1 SL2 SL3 MUX_N0 MUX_N1 MUX_N2 MUX_N3 VDD rom_colmux
+xpc BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ SL0 SL1 SL2 SL3 PRE_N PRE VDD VSS rom_precharge
+xvr VREF VDD VSS rom_vref
 xrl0 RL0 PRE_N PRE VREF VDD VSS rom_refline
 xrl1 RL1 PRE_N PRE VREF VDD VSS rom_refline
 xrl2 RL2 PRE_N PRE VREF VDD VSS rom_refline
 xrl3 RL3 PRE_N PRE VREF VDD VSS rom_refline
-Vref VREF 0 {0.9*vdd}
-* a probe cell on the data wordline, its bitline held at mid swing: the charge it passes in a
-* read against its current with the wordline up gives the time lost on the wordline's edges
-xprobe BLP WL0 VSS rom_cell
-Vblp BLP 0 {vdd-0.15}
-xsa0 VDD VREF SAE DOUT0 VDD VSS rom_sa
-xsa1 VDD VREF SAE DOUT1 VDD VSS rom_sa
-xsa2 VDD VREF SAE DOUT2 VDD VSS rom_sa
-xsa3 VDD VREF SAE DOUT3 VDD VSS rom_sa
+xsa0 SL0 RL0 SAE DOUT0 VDD VSS rom_sa
+xsa1 SL1 RL1 SAE DOUT1 VDD VSS rom_sa
+xsa2 SL2 RL2 SAE DOUT2 VDD VSS rom_sa
+xsa3 SL3 RL3 SAE DOUT3 VDD VSS rom_sa
 
 .include $ROOT/spice/rom_regs.spice
 .include $ROOT/spice/rom_trimdec.spice
@@ -55,12 +52,14 @@ xsa3 VDD VREF SAE DOUT3 VDD VSS rom_sa
 .include $ROOT/spice/rom_rowdec.spice
 .include $ROOT/spice/rom_array.spice
 .include $ROOT/spice/rom_colsel.spice
+.include $ROOT/spice/rom_colmux.spice
 .include $ROOT/spice/rom_precharge.spice
+.include $ROOT/spice/rom_vref.spice
 .include $ROOT/spice/rom_refline.spice
 
 .control
 set num_threads=1
-save i(vblp) v(CLK) v(START) v(WL0) v(TRIP) v(SAE) v(xtim.STARTB) v(xtim.DC)
+save v(CLK) v(START) v(WL0) v(TRIP) v(SAE) v(SL0) v(RL0) v(xtim.STARTB) v(xtim.DC)
 + v(xtim.RL0) v(xtim.RL1) v(xtim.RL2) v(xtim.RL3) v(xtim.RL4)
 tran 5p 34n 0 50p
 let vh = c_vdd_p/2
@@ -112,15 +111,18 @@ let t_start_wl = twl - tst
 let t_trip_fall = twlf - ttrip
 let t_trip_sae = tsae - ttrip
 let t_path_trip = ttrip - trl
-meas tran qp integ i(vblp) from=$&t0 to=$&t1
-meas tran ip min i(vblp) from=$&twl to=$&twlf
-let t_wl_edge = (twlf - twl) - qp/ip
+* a stored 0's signal at SAE, RL0 less SL0, over the data window
+meas tran vsl find v(SL0) at=$&tsae
+meas tran vrl find v(RL0) at=$&tsae
+let signal0 = vrl - vsl
+let t_window = twlf - twl
 echo t_clk_start = $&t_clk_start
 echo t_start_rl = $&t_start_rl
 echo t_start_wl = $&t_start_wl
 echo t_trip_fall = $&t_trip_fall
 echo t_trip_sae = $&t_trip_sae
-echo t_wl_edge = $&t_wl_edge
+echo t_path_window = $&t_window
+echo signal0_at_sae = $&signal0
 echo t_path_replica = $&t_path_trip
 .endc
 .end

@@ -21,11 +21,22 @@ proc params {dir corner vdd} {
     foreach {deck names} {
         model_column {v_ref_drop i_cell i_leak c_line}
         model_replica {c_rbl v_trip}
-        model_path {t_clk_start t_start_rl t_start_wl t_wl_edge t_trip_fall t_trip_sae}
+        model_path {t_clk_start t_start_rl t_start_wl t_trip_fall t_trip_sae}
         model_sa {t_sa_rise t_sa_fall}
     } {
         foreach k $names { lappend L "$k [figure [file join $dir $deck.log] $k]" }
     }
+    # wordline edges: the path bench's stored 0 at SAE is RL less SL = i_cell (window - t_wl_edge)
+    # / c_line - v_ref_drop, so t_wl_edge holds the time the line loses on the wordline's edges
+    # and what the lines see from the SA as SAE rises
+    set col [file join $dir model_column.log]
+    set path [file join $dir model_path.log]
+    set slope [expr {[figure $col i_cell] / [figure $col c_line]}]
+    if {$slope <= 0} { fail "i_cell over c_line is not positive" }
+    set t_wl_edge [expr {[figure $path t_path_window] \
+        - ([figure $col v_ref_drop] + [figure $path signal0_at_sae]) / $slope}]
+    if {$t_wl_edge < 0} { fail "t_wl_edge = $t_wl_edge: the path bench's stored 0 fell faster than its cell" }
+    lappend L "t_wl_edge [format %.6g $t_wl_edge]"
     # replica current: the mean over a read's discharge at each code, i_rep = c_rbl v_trip / window
     # The replica bench gives each code's window; the path bench, with the macro's own loads on
     # DONE, PRE_N and SAE, gives code 3's, and the difference is the same at every code.

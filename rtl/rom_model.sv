@@ -21,7 +21,7 @@ module rom_model (
   real t_clk_start;    // CLK pin to START
   real t_start_rl;     // START to the code's first replica line at 90 %
   real t_start_wl;     // START to the data wordline's rise (the delayed start)
-  real t_wl_edge;      // time lost on the data wordline's edges: window less the cell's full-on time
+  real t_wl_edge;      // data window less a stored 0's full-current time to SAE, read at code 3
   real t_trip_fall;    // trip to the data wordline's fall
   real t_trip_sae;     // trip to SAE
   real t_sa_rise;      // SAE to DOUT rising

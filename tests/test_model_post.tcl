@@ -13,7 +13,7 @@ proc write {dir name text} {
 # logs of one model bench run: the model at 2.2 ns, the macro at 2.0 ns
 # the replica bench's windows are 100 ps * 1.5^c, the path bench's code 3 is 50 ps shorter
 proc logs {dir {model 2.2} {macro 2.0} {errors 0} {rise 6e-10} {fall 5.5e-10}
-           {code 3} {lo_errors 2} {hi_errors 0} {trim_fail 0}} {
+           {code 3} {lo_errors 2} {hi_errors 0} {trim_fail 0} {signal0 0.05}} {
     file mkdir $dir
     write $dir model_read_tb.log "trim_code = $code\ntrim_fail = $trim_fail\naccess_ns = $model\nswing0_mv = 250.0\nsignal_mv = 70.0\n"
     write $dir model_read.log "tck = 1e-9\nread_errors = $errors\naccess_ns = $macro\n"
@@ -21,8 +21,9 @@ proc logs {dir {model 2.2} {macro 2.0} {errors 0} {rise 6e-10} {fall 5.5e-10}
     write $dir model_column.log "i_cell = 4e-05\ni_leak = 2e-12\nv_ref_drop = 0.18\nc_line = 5e-14\n"
     write $dir model_replica.log "v_trip = 1.1\nc_rbl = 4.8e-14\n[join [lmap c {0 1 2 3 4 5 6 7} {
         format "t_replica_c%d = %g" $c [expr {1e-10 * pow(1.5, $c)}]}] \n]\n"
-    write $dir model_path.log [join [lmap k {t_clk_start t_start_rl t_start_wl t_wl_edge t_trip_fall t_trip_sae t_path_replica} \
-        v {4e-10 3e-10 6e-10 1.4e-10 2.3e-10 3.6e-10 2.875e-10} { format "%s = %g" $k $v }] \n]\n
+    write $dir model_path.log [join [lmap k {t_clk_start t_start_rl t_start_wl t_trip_fall t_trip_sae t_path_replica
+                                             t_path_window signal0_at_sae} \
+        v [list 4e-10 3e-10 6e-10 2.3e-10 3.6e-10 2.875e-10 5e-10 $signal0] { format "%s = %g" $k $v }] \n]\n
     write $dir model_sa.log "t_sa_rise = $rise\nt_sa_fall = $fall\n"
     write $dir sa_offset.log "offset_mv = -1.5\n"
 }
@@ -76,6 +77,13 @@ check "params: replica current at code 3 from the path bench's window" \
 check "params: the path bench's shift at code 0" \
     {[near [param $p i_rep0] [expr {4.8e-14 * 1.1 / (1e-10 - 50e-12)}] 1e-9]} [param $p i_rep0]
 check "params: a longer window, a smaller current" {[param $p i_rep5] < [param $p i_rep4]}
+check "params: edge loss from the stored 0's signal" \
+    {[near [param $p t_wl_edge] [expr {5e-10 - 0.23 / 8e8}] 1e-15]} [param $p t_wl_edge]
+logs $d/w 2.2 2.0 0 6e-10 5.5e-10 3 2 0 0 0.15
+check "params: a larger signal, a smaller edge loss" \
+    {[near [param [params $d/w tt 1.8] t_wl_edge] [expr {5e-10 - 0.33 / 8e8}] 1e-15]}
+logs $d/v 2.2 2.0 0 6e-10 5.5e-10 3 2 0 0 0.3
+check "params: a signal beyond the cell's current fails" {[catch {params $d/v tt 1.8}]}
 check "params: offset in volts" {[regexp -line {^sa_offset -0.0015$} $p]}
 check "params: supply" {[regexp -line {^vdd 1.8$} $p]}
 check "params: a supply that is no number fails" {[catch {params $d/a tt x}]}

@@ -16,3 +16,8 @@ gate costs energy only then. In the ladder bench 1.5 um gave 0.946 at code 4 at 
 (420 mV). The device is now 2.5/0.15: the smallest ratio over the five corners is 0.958 (sf,
 code 4), and the column select and mux take 0.045 pJ a read in the energy split at tt against a
 budget of 0.05, with the column changing every read.
+
+The decode blocks then sharpened the wordline's fall, and at sf the bitline's last 20 mV came
+too late for SL: the ladder bench (rom_sa and rom_timing extracted) gave 0.948 at code 4. The
+device is now 2.75/0.15, which gives 0.959 at sf, code 4, with the column select and mux at
+0.049 pJ in the energy split at tt. A 3.0 um device gave 0.968 and 0.051 pJ, over the budget.
