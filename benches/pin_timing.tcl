@@ -18,7 +18,7 @@ set kitcells $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 set sdc [file join $root flow macro_pins.sdc]
 
 # trim code: the search's landing in the macro bench
-set landing {tt 3 ss_cold 3 ff_hot 4 sf 3 fs 4}
+set landing {tt 4 ss_cold 3 ff_hot 4 sf 3 fs 4}
 if {![dict exists $landing $corner]} { fail "pin_timing: no trim code for corner $corner" }
 set trim [dict get $landing $corner]
 

@@ -5,7 +5,8 @@ The plan (architecture, "Top level" to "Corners") was reviewed before design wor
 who had only the specification and the plan; a second reading of the plan found three more
 cases (S1-S3). The first cut was then reviewed on its own runs (F1-F6), and the re-planned read
 window by one more reviewer (D1-D5). What the extracted runs of the drawn rom_sa and rom_timing
-found is listed the same way (L1-L4). Each row gives the failing case, its severity, the fix
+found is listed the same way (L1-L4), and so is the review of the drawn core's energy and read
+margin (E1-E11) with the budgets that followed it (G1-G5). Each row gives the failing case, its severity, the fix
 taken, and the run or test that covers it. A row whose covering figure is not met yet is also on
 signoff/pending.
 
@@ -58,8 +59,9 @@ signoff/pending.
        ff_hot (search ends without trim_fail); ``flow/rom_trim.tcl`` times rom_trim routed at
        the slow and fast corners with a 5 % derate against the macro's DOUT delay from the
        macro bench (rows ``flow_setup_slack`` and ``flow_hold_slack``). The setup and hold it
-       states at the macro's pins are the kit Liberty's for the cells behind them, which is on
-       signoff/pending (macro_pin_timing).
+       states at the macro's pins come from the macro itself: ``benches/pin_timing.tcl`` at tt,
+       ss_cold and ff_hot, written into ``flow/macro_pins.sdc`` by ``make macro-pins`` and held
+       to it by rows ``pin_setup_a`` to ``pin_setup_trim``.
    * - R5
      - WLEN and RWL did not wait for the address decode: on a row change the old row stays on.
      - serious
@@ -237,3 +239,120 @@ signoff/pending.
      - The macro bench integrates with the trapezoidal rule under a 1 ns step bound: a third
        fewer iterations for the same figures (doc/notes/macro_bench_runtime.md).
      - the time of ``.ci/run``, stated in the README.
+   * - E1
+     - The four SAs take 1.31 pJ a read: DP and DN (28 and 22 fF) fall to 0 and are reset every
+       read, and the losing output node carries 25 fF.
+     - serious
+     - Open: rom_sa is rebuilt against its 0.65 pJ budget in its next drawing (pair area kept,
+       narrow and long; latch nodes at most 10 fF; small output latch and driver).
+     - row ``energy_sa`` (energy split, tt, extracted): 1.31 pJ, on signoff/pending.
+   * - E2
+     - rom_timing takes 2.25 pJ, 0.76 of it drawn wire: the replica enable drives all seven
+       groups, the two copy chains take 0.65 pJ, DONE carries 81 fF, SAE 52 fF, PRE_N 47 fF.
+     - serious
+     - Open for rom_timing's rebuild (budget 0.60 pJ). PRE_N now carries 19.9 fF of precharge
+       and dummy gates (23.2 fF before), and DONE and WDC smaller pb and pa gates.
+     - row ``energy_timing`` (energy split, tt, extracted): 2.18 pJ, on signoff/pending.
+   * - E3
+     - The RBL restore fights the replica cells for about 0.45 ns after the trip.
+     - serious
+     - Open for rom_timing's rebuild: the replica lines end at the trip and the restore acts
+       only once they are off.
+     - row ``energy_timing``; row ``ladder_rbl_lowest`` (ladder, every corner).
+   * - E4
+     - Decode lines swing more than once a read: PB rises again in precharge, PA0 pulses in
+       reference reads, PAR swings in data reads.
+     - moderate
+     - START gates every pa decode, so no pa line rises in precharge; A5 and the pb decode take
+       REF, so a reference read moves only PAR and PBREF (doc/notes/predec_lines_in_precharge.md).
+     - rows ``predec_line_swings`` and ``predec_line_rises`` (energy split, tt: 2 and 2, from
+       falling clock edge to falling clock edge); row ``energy_predec`` (0.22 pJ against 0.10,
+       on signoff/pending, doc/notes/decode_energy.md).
+   * - E5
+     - Kit flops cost energy and access: six dfxtp_1 address flops, a toggle flop and an xor2_4
+       for START; clock pin to START 399 ps at tt.
+     - serious
+     - dlxtn latches open while CLK is low for A, CEN_N and REF, so the row and column decode in
+       precharge; START = CLK and the latched enable, from one and2b_2 (``spice/rom_regs.spice``).
+     - rows ``access_clk_start_tt`` and ``access_clk_start_ss_cold`` (model bench: 179 and
+       279 ps against 200 and 400); row ``energy_latches`` (0.28 pJ against 0.13, on
+       signoff/pending); rows ``pin_setup_a`` to ``pin_hold_cen`` (pin timing bench).
+   * - E6
+     - Static work: the TRIM latches re-latch a static code every read, and the divider draws
+       7.5 uA.
+     - minor
+     - TRIM goes straight to the trim decoder (it changes only in precharge, launched by
+       rom_trim on the falling edge); the divider draws 1.47 uA through ten res_high_po units
+       0.35 um wide and 122.5 um long.
+     - row ``energy_divider`` (0.027 pJ against 0.03); row ``pin_setup_trim`` (the trim
+       decoder's delay within the SDC's setup); rows ``vref_noise`` and ``vref_power_up``
+       (``benches/vref.sp``).
+   * - E7
+     - Stacked replica cells make the ladder uneven: a stack counts 0.24 to 0.68 of a cell
+       with the window and the corner.
+     - serious
+     - Open for rom_timing's rebuild: unit cells only on the codes where the first pass falls.
+     - rows ``ladder_k_min`` and ``ladder_k_max`` (ladder, every corner), on signoff/pending.
+   * - E8
+     - The PMOS mux stops passing large swings at 1.62 V, -40 C: codes 4 and 5 flatten.
+     - serious
+     - MUX_N now switches only when the column changes, so the mux device could grow to
+       2.75/0.15 um, whose gates cost energy only then (doc/notes/line_mux_overdrive.md).
+     - row ``ladder_sl_swing`` (ladder, every corner): SL's swing at least 0.95 of its bitline's
+       at codes 1-4.
+   * - E9
+     - The effective threshold is 13 % below a tenth of the supply: VREF 170 mV below VDD and RL
+       kicked up as PRE_N rises; the read margin was 47.1 mV.
+     - serious
+     - Precharge devices on every line and on the SA side, a dummy of half their width on PRE
+       that takes back their charge, RL's twins of every SL device, decap all to VDD
+       (doc/notes/line_sa_reset_restore.md, line_vref_power_up.md).
+     - rows ``ladder_threshold`` (VDD less RL at SAE at least 0.097 VDD), ``ladder_vref``
+       (VREF within 0.3 % of 0.9 VDD), ``ladder_restore`` (ladder, every corner); goal
+       ``read_margin_mv``.
+   * - E10
+     - SAE late at ss_cold: up to 170 ps after the wordline is off.
+     - moderate
+     - Open for rom_timing's rebuild (a faster SAE stage within its 25 fF).
+     - row ``ladder_sae_after_max``, on signoff/pending.
+   * - E11
+     - The model lands one code above the macro: it took the replica's settled current and a
+       wordline edge loss from a probe on a held line.
+     - moderate
+     - Replica windows from free discharges at every code, shifted to the path bench's code 3;
+       the edge loss from a read of a stored 0 on the macro's own column in the path bench
+       (doc/notes/model_landing.md).
+     - row ``model_landing`` (model bench, every corner: the macro's eight reference reads at
+       the model's first pass and the code below); row ``model_agreement``.
+   * - G1
+     - A residual budget in per cent cannot hold the wordline's falling edge: steps of
+       1.67-1.95.
+     - serious
+     - Open for rom_timing's rebuild: the residual budgeted in ps as the falling-edge loss
+       within +-5 ps. The decode rebuild brought the present residual back to 0.015-0.059.
+     - rows ``ladder_residual_min`` and ``ladder_residual_max`` (ladder, every corner).
+   * - G2
+     - The spread bound fails at the plan's tolerances: steps of 5/3 give a spread of 2.15.
+     - serious
+     - Open for rom_timing's rebuild: steps of 1.50-1.55 on unit cells.
+     - rows ``ladder_k_min`` and ``ladder_k_max``; goal ``swing_spread`` (macro, every corner).
+   * - G3
+     - Four SAs cannot take 0.40 pJ with a 4 um2 pair: the pair's channel charge alone is
+       0.38-0.57 pJ.
+     - serious
+     - Budget 0.65 pJ; open for rom_sa's rebuild.
+     - row ``energy_sa``.
+   * - G4
+     - rom_timing cannot take 0.40 pJ: the replica's charge to the trip, its cells on until the
+       group line falls, and DONE, SAE, PRE_N and the copies.
+     - serious
+     - Budget 0.60 pJ; open for rom_timing's rebuild.
+     - row ``energy_timing``.
+   * - G5
+     - A shorter cell on a 33 fF line breaks the slope budget; each stored-0 cell draws its
+       charge whatever the line's capacitance, so the lines take about 0.21 pJ.
+     - moderate
+     - Cell 0.42/1.5 um on about 60 fF kept; lines and wordline budgeted at 0.21 and 0.25 pJ.
+       Both stay above (0.27 and 0.34 pJ, doc/notes/line_energy.md, decode_energy.md).
+     - rows ``energy_precharge`` and ``energy_rowdec`` (on signoff/pending); rows
+       ``model_line_slope`` and ``ladder_slope``; row ``energy_tt``.

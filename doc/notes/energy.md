@@ -1,25 +1,56 @@
 # Energy per read stays above 1.5 pJ
 
 Row energy_tt asks for at most 1.5 pJ a read at tt (1.8 V, 27 C, 100 MHz), divider current
-included. Three cuts were measured, each with the macro bench at tt on the schematic netlist
-and, for the last two, with `make energy-split` (doc/notes/energy_split.md), which places every
-part of a read on its own supply branch.
+included. The plan's energy table (wander-rom architecture, "Energy") splits a read into parts
+whose budgets add up to about 2.0 pJ, the floor that the margin, spread and slope rows leave, so
+the row is out of reach in this architecture by analysis (design review G3-G5). The split is a
+bench of the sign-off (`benches/energy_split.sp`, rows energy_sa to energy_divider at tt), which
+feeds every block from its own supply beside a single-supply twin and reads reference word 0 and
+data word 21 in turn at trim code 3.
 
-| attempt | what changed | energy a read (pJ) |
+## Cuts before the table
+
+These cuts were made for the read window, the offset and the access time, not for energy, so they
+do not count as attempts at this row.
+
+| cut | what changed | energy a read (pJ) |
 |---|---|---|
-| 1 | first cut: cell 0.42/0.5, SA pair 12/0.4 um, gate-path read window | 3.56 (macro bench) |
-| 2 | read window rebuilt on the replica: cell 0.42/1.5 with bitline capacitors, SA pair 3.0/1.0, quarter-size copies in rom_timing (commit ec078c7) | 3.40 (macro bench), 3.38 (split) |
-| 3 | SA pair 4.0/1.0 with a 3.0/0.5 cross pair for the offset budget, wordline driver p 8 for a 150 ps rise, PB gate p 3 and row gate p 4 so that a new row and the wordline's end are on time | 4.07 (split) |
+| first cut | cell 0.42/0.5, SA pair 12/0.4 um, gate-path read window | 3.56 (macro bench, schematic) |
+| read window rebuilt | cell 0.42/1.5 with bitline capacitors, SA pair 3.0/1.0, quarter-size copies in rom_timing (commit ec078c7) | 3.38 (split, schematic) |
+| offset and access | SA pair 4.0/1.0, wordline driver p 8, PB gate p 3, row gate p 4 | 4.07 (split, schematic) |
+| drawn core | rom_sa and rom_timing drawn and extracted (commit 9104e8a) | 5.47 (split, extracted) |
 
-The split of attempt 3 is, in pJ: rom_timing 1.42, rom_predec 0.49, rom_rowdec with the
-wordline 0.31, four SAs 0.90, flops and latches 0.44, precharge and lines 0.20, column select
-and mux 0.17, divider 0.15.
+## Attempt 1: the blocks that are not drawn, aimed at the table
 
-The limit is out of reach with this architecture and the other rows. A stored-0 slope of at
-most 1.2 mV/ps at ff_hot needs the 1.5 um cell, whose 17 gates make the wordline about 97 fF
-(0.31 pJ). Four StrongARM latches whose pairs meet the 5 mV offset budget spend at least about
-0.13 pJ each on the pair's channel charge (doc/notes/sa_energy_pair_charge.md). The kit flops
-and latches take 0.44 pJ, and the lines and divider 0.35 pJ. These parts alone come to about
-1.6 pJ before the decoder and the timing path, whose copies, replica lines and RBL are what make
-the read window track the cells. Row energy_tt stays on signoff/pending with its best figure,
-3.38 pJ (attempt 2), and the present figure of attempt 3.
+The latches, the decode, the column select, the precharge and the divider were rebuilt against
+their budgets; rom_sa and rom_timing were left as drawn. Energy split at tt, rom_sa and rom_timing
+extracted, the other blocks on their schematics, in pJ a read:
+
+| part | drawn core (9104e8a) | attempt 1 | budget | what changed |
+|---|---|---|---|---|
+| four SAs and output latches | 1.305 | 1.312 | 0.65 | nothing (drawn) |
+| rom_timing with the trim decode | 2.247 | 2.178 | 0.60 | nothing (drawn); PRE_N, DONE and WDC carry smaller gates |
+| latches and START | 0.546 | 0.284 | 0.13 | dlxtn latches open while CLK is low for A, CEN_N and REF, START from one and2b_2, TRIM not latched |
+| rom_predec | 0.515 | 0.220 | 0.10 | each pa and pb line swings once a read (doc/notes/predec_lines_in_precharge.md) |
+| rom_rowdec and wordline | 0.322 | 0.339 | 0.25 | driver 11.5/4.5 um for a 150 ps rise behind the real delayed start (doc/notes/decode_energy.md) |
+| precharge and lines | 0.235 | 0.268 | 0.21 | a 0.6 um device on every line, PRE and the kick-cancel dummies (doc/notes/line_energy.md) |
+| column select and mux | 0.169 | 0.049 | 0.05 | MUX_N switches only when the column changes |
+| divider | 0.134 | 0.027 | 0.03 | 1.47 uA through ten res_high_po units |
+| total | 5.473 | 4.677 | 2.02 | |
+
+The split's branches add up to the single-supply twin within 1e-5 %, and every measured read is
+right. The column select and the divider meet their budgets. The others stay above them:
+
+- Latches and START: the eight kit latches' clock inverters switch every cycle, and in the split
+  three address bits and REF change every read; START now drives five pa decode inputs as well as
+  rom_timing. An and2b_4 for START was 11 ps faster at tt and took 0.02 pJ more.
+- rom_predec: the pb line carries four row gates' 5.5 um pfets, which end the wordline within the
+  trip-to-fall time, and the pa line four 1.6 um nfets; the budget is 31 fF of full swing a read.
+- rom_rowdec: one wordline of 17 gates of 0.42/1.5 um holds 66.7 fF, 0.216 pJ a read before any
+  driver, and the driver that meets the 150 ps rise adds the rest.
+- Precharge: the charge that each stored-0 cell pulls in its window is 0.235 pJ of it at code 3,
+  whatever the precharge devices are.
+
+The macro bench at tt, which reads the 64 words in order at the search's code (4), takes 4.93 pJ
+a read (macro, tt, extracted). rom_sa and rom_timing, 3.49 pJ of the split against 1.25 pJ of
+budget, are the next attempts.
