@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {p 1.0 and 0.42: pb rises in precharge, untimed} 60 -120 0 0 0.2 0.2 {}
-T {A pfet small: little fight with the A nfet as DONE rises} 60 -90 0 0 0.2 0.2 {}
+T {p 2.0 and 1.0: pb up before the delayed start for a late address} 60 -120 0 0 0.2 0.2 {}
+T {with p 1.0 and 0.42 the setup of A was 1.2 ns at ss_cold} 60 -90 0 0 0.2 0.2 {}
 T {n 3.2 on A (DONE): pb line fall, the timed end of the wordline} -160 100 0 0 0.2 0.2 {}
 T {n 0.42 on B: holds an unselected line low} 180 60 0 0 0.2 0.2 {}
 N 20 -190 20 -220 {lab=VDD}
@@ -24,24 +24,24 @@ N -80 0 -20 0 {lab=A}
 N -80 -160 -20 -160 {lab=B}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=M1
 L=0.15
-W=1.0
+W=2.0
 nf=1
 mult=1
-ad="'1.0*0.29'" pd="'2*(1.0+0.29)'"
-as="'1.0*0.29'" ps="'2*(1.0+0.29)'"
-nrd="'0.29/1.0'" nrs="'0.29/1.0'"
+ad="'2.0*0.29'" pd="'2*(2.0+0.29)'"
+as="'2.0*0.29'" ps="'2*(2.0+0.29)'"
+nrd="'0.29/2.0'" nrs="'0.29/2.0'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M2
 L=0.15
-W=0.42
+W=1.0
 nf=1
 mult=1
-ad="'0.42*0.29'" pd="'2*(0.42+0.29)'"
-as="'0.42*0.29'" ps="'2*(0.42+0.29)'"
-nrd="'0.29/0.42'" nrs="'0.29/0.42'"
+ad="'1.0*0.29'" pd="'2*(1.0+0.29)'"
+as="'1.0*0.29'" ps="'2*(1.0+0.29)'"
+nrd="'0.29/1.0'" nrs="'0.29/1.0'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
