@@ -47,3 +47,7 @@ rom_rowdec draws 35.2 uA at ff_hot against 25.1 uA before (an operating point of
 the array's gates, bitlines at the supply), 0.70 pJ of every 10 ns read. It flows through the
 idle drivers' pfets into wordlines that their nfets hold low, and the pfets are now 11.5 um wide
 against 8 um. At tt the same current is 0.021 uA.
+
+The pb gate's pull-up was later widened to 2.0 and 1.0 um, because a late address missed the
+read with the smaller one (doc/notes/pin_setup_slow_pb.md); that put rom_predec at 0.228 pJ and
+rom_timing at 2.187 pJ a read in the energy split at tt.
