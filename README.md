@@ -30,11 +30,12 @@ The reference manual is doc/datasheet.md.
      | A[5:0]   | CEN_N  | REF     | TRIM[2:0]                      | DOUT[3:0]
  +---v----------v--------v---------v--------------------------------+-----------------+
  | rom_macro (spice/rom_macro.spice), transistors; rom_model (rtl/rom_model.sv)        |
- |  dfxtp x6 (A), START = toggle flop xor latch; dlxtn REF/TRIM open in precharge      |
- |  rom_predec: PA gated by WDC (delayed start), PB ended by DONE                      |
+ |  dlxtn x8 (A, CEN_N, REF) open while CLK is low; START = CLK and enable (and2b)     |
+ |  rom_predec: PA released by START, started by WDC (delayed start); PB ended by DONE |
  |  rom_rowdec -> WL[15:0], WLREF -> rom_array (generated, 17x16, a MIM per bitline)   |
- |  rom_colsel -> rom_colmux (4:1 PMOS) -> SL[3:0]; rom_precharge; rom_vref (0.9 VDD)  |
- |  rom_refline x4 (RL: twin of SL and its bitline) ; rom_sa x4 (StrongARM) -> DOUT    |
+ |  rom_colsel (static) -> rom_colmux (4:1 PMOS) -> SL[3:0]; rom_precharge, every line |
+ |  rom_vref (0.9 VDD, 1.5 uA); rom_refline x4 (RL: twin of SL and its bitline)        |
+ |  rom_sa x4 (StrongARM) -> DOUT                                                      |
  |  rom_trimdec -> rom_timing: 7 replica lines -> RBL -> detector and DONE latch;      |
  |    WDC = quarter copy of detector, PB gate, row gate, driver; SAE after a copy line |
  +-------------------------------------------------------------------------------------+

@@ -22,23 +22,28 @@ SPICE above them. Figures not met are listed in `signoff/pending`.
      | A[5:0]   | CEN_N  | REF     | TRIM[2:0]                      | DOUT[3:0]
  +---v----------v--------v---------v--------------------------------+-----------------+
  | rom_macro (spice/rom_macro.spice), transistors; rom_model (rtl/rom_model.sv)        |
- |  dfxtp x6 (A), START = toggle flop xor latch; dlxtn REF/TRIM open in precharge      |
- |  rom_predec: PA gated by WDC (delayed start), PB ended by DONE                      |
+ |  dlxtn x8 (A, CEN_N, REF) open while CLK is low; START = CLK and enable (and2b)     |
+ |  rom_predec: PA released by START, started by WDC (delayed start); PB ended by DONE |
  |  rom_rowdec -> WL[15:0], WLREF -> rom_array (generated, 17x16, a MIM per bitline)   |
- |  rom_colsel -> rom_colmux (4:1 PMOS) -> SL[3:0]; rom_precharge; rom_vref (0.9 VDD)  |
- |  rom_refline x4 (RL: twin of SL and its bitline); rom_sa x4 (StrongARM) -> DOUT     |
+ |  rom_colsel (static) -> rom_colmux (4:1 PMOS) -> SL[3:0]; rom_precharge, every line |
+ |  rom_vref (0.9 VDD, 1.5 uA); rom_refline x4 (RL: twin of SL and its bitline)        |
+ |  rom_sa x4 (StrongARM) -> DOUT                                                      |
  |  rom_trimdec -> rom_timing: 7 replica lines -> RBL -> detector and DONE latch;      |
  |    WDC = quarter copy of detector, PB gate, row gate, driver; SAE after a copy line |
  +-------------------------------------------------------------------------------------+
 ```
 
-The macro registers the address and enable on the rising clock edge. START rises a flop delay
-after the edge and ends precharge. The replica lines rise at once, and the data row starts when
-WDC falls. The selected replica cells discharge RBL; the detector sets DONE, which ends the PB
-line and so the data wordline, and ends the replica lines. SAE fires once a quarter-size copy
-of the wordline's fall is low and DONE is latched. The four StrongARM sense amplifiers compare
-SL with RL, a dummy line sampled from VREF (0.9 VDD). The clock's falling edge ends the read and
-starts precharge.
+The address, enable and REF latches are open while CLK is low, so the next read's row and column
+are decoded during precharge, and they close on the rising edge. START, the clock and the latched
+enable, rises one gate after the edge and ends precharge. The replica lines rise at once, and the
+data row starts when WDC falls. The selected replica cells discharge RBL; the detector sets DONE,
+which ends the PB line and so the data wordline, and ends the replica lines. SAE fires once a
+quarter-size copy of the wordline's fall is low and DONE is latched. The four StrongARM sense
+amplifiers compare SL, the selected bitline through its PMOS mux, with RL, a dummy line built
+like SL and its bitline and sampled from VREF (0.9 VDD) in precharge. The clock's falling edge
+ends the read and starts precharge, which restores every bitline, SL and RL through devices of
+their own. The column select follows the latched address alone, so a mux line switches only when
+the column changes. TRIM is not latched: it must be steady while CLK is high.
 
 ## Pins
 
@@ -49,10 +54,10 @@ rom_macro (`spice/rom_macro.spice`):
 | VDD | supply | 1.62-1.98 V | supply |
 | VSS | supply | 0 V | ground |
 | CLK | in | CMOS, VDD | clock, 100 MHz, 50 % duty; a read runs in its high phase |
-| CEN_N | in | CMOS | enable, active low, sampled on the rising CLK edge |
-| A[5:0] | in | CMOS | word address, sampled on the rising CLK edge; row A[5:2], column A[1:0] |
+| CEN_N | in | CMOS | enable, active low; latch open while CLK is low, held from the rising edge |
+| A[5:0] | in | CMOS | word address, latch open while CLK is low, held from the rising edge; row A[5:2], column A[1:0] |
 | REF | in | CMOS | read the reference row (words 1010, 0101, 1010, 0101 for A[1:0] = 0..3); latch open while CLK is low |
-| TRIM[2:0] | in | CMOS | replica code 0 (shortest read) to 7 (longest); latch open while CLK is low |
+| TRIM[2:0] | in | CMOS | replica code 0 (shortest read) to 7 (longest); not latched, steady while CLK is high |
 | DOUT[3:0] | out | CMOS | data, valid an access time after the rising edge, held until the next enabled read; load: a sky130_fd_sc_hd__dfxtp_1 D pin and 5 fF |
 
 rom_trim (`rtl/rom_trim.sv`):
@@ -137,7 +142,18 @@ after the clock's fall fires no SAE, and DOUT holds.
 The model bench (`benches/model.sh`, a command bench of signoff/wander_rom.toml) runs five block
 benches at each corner on the sign-off netlists, writes the parameters, runs the model through
 the search and six user reads of words 2 and 3 (every bit toggles), reads the macro itself at the
-model's code in the same run, and prints the access error.
+model's code in the same run, and prints the access error. It then reads the macro's four
+reference words twice at the model's first passing code and twice at the code below
+(`benches/model_landing.sp`): the macro's own first pass must be the model's (row
+model_landing).
+
+The replica bench lets RBL fall freely at every code and times each code's window from code 3's
+first line at 90 % to the trip; the parameter file shifts every window by the path bench's own
+code 3 window, whose DONE, PRE_N and SAE carry the macro's loads, and gives
+i_rep(c) = c_rbl v_trip / window(c). The path bench reads word 2 on the macro's own column, lines,
+dummy lines, divider and SAs, and t_wl_edge is its data window less the time in which i_cell
+gives that read's stored-0 signal at SAE plus v_ref_drop on c_line, so it holds what the line
+loses on the wordline's edges and what SL and RL see as the SAs fire.
 
 | parameter | block bench | tt | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|
