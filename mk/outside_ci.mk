@@ -44,12 +44,14 @@ energy-split: leaves array
 	  { echo "energy-split: a measured read was wrong, so its energy is not a read's"; exit 1; }
 
 # the logic bench's corner parameters: the model bench at each corner on the sign-off netlists,
-# its parameter file copied to tests/cases/model/CORNER.txt
+# its parameter file copied to tests/cases/model/CORNER.txt; a row that misses does not stop the
+# copy, a corner that wrote no parameter file does
 MODEL_CASES_DIR := $(BUILD)/model_cases
 MODEL_CORNERS   := tt ss_cold ff_hot sf fs
 .PHONY: model-cases
 model-cases: all
-	signoff sim signoff/wander_rom.toml model --corner tt,ss_cold,ff_hot,sf,fs -j 5 --out $(MODEL_CASES_DIR)
+	rm -rf $(MODEL_CASES_DIR)
+	-signoff sim signoff/wander_rom.toml model --corner tt,ss_cold,ff_hot,sf,fs -j 5 --out $(MODEL_CASES_DIR)
 	@mkdir -p tests/cases/model
 	@for c in $(MODEL_CORNERS); do \
 	  cp $(MODEL_CASES_DIR)/spec/model/$$c/model_params.txt tests/cases/model/$$c.txt || exit 1; \
