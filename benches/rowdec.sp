@@ -38,13 +38,17 @@ xpd AQ2 AQ3 AQ4 AQ5 REFL START WDC TRIP PA0 PA1 PA2 PA3 PAR PB0 PB1 PB2 PB3 PBRE
 xrd PA0 PA1 PA2 PA3 PAR PB0 PB1 PB2 PB3 PBREF
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLREF VDD VSS rom_rowdec
 
-* loads: the array's gates with its bitlines held at the supply, the column select and
-* precharge gates on PRE_N, the four SAs on SAE
+* loads: the array's gates with its bitlines held at the supply, the column select on the
+* address, the precharge, dummy-line and kick-cancel gates on PRE_N and PRE, the four SAs on SAE
 xarr VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLREF VSS rom_array
-xcs AQ0 AQ1 PRE_N MUX_N0 MUX_N1 MUX_N2 MUX_N3 VDD VSS rom_colsel
+xcs AQ0 AQ1 MUX_N0 MUX_N1 MUX_N2 MUX_N3 VDD VSS rom_colsel
 xpc VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ VDD VDD VDD VDD VREF VREF VREF VREF PRE_N VREF VDD VSS rom_precharge
++ VDD VDD VDD VDD PRE_N PRE VDD VSS rom_precharge
+xrl0 RL0 PRE_N PRE VREF VDD VSS rom_refline
+xrl1 RL1 PRE_N PRE VREF VDD VSS rom_refline
+xrl2 RL2 PRE_N PRE VREF VDD VSS rom_refline
+xrl3 RL3 PRE_N PRE VREF VDD VSS rom_refline
 Vref VREF 0 {0.9*vdd}
 xsa0 VDD VREF SAE DOUT0 VDD VSS rom_sa
 xsa1 VDD VREF SAE DOUT1 VDD VSS rom_sa
@@ -58,6 +62,7 @@ xsa3 VDD VREF SAE DOUT3 VDD VSS rom_sa
 .include $ROOT/spice/rom_array.spice
 .include $ROOT/spice/rom_colsel.spice
 .include $ROOT/spice/rom_precharge.spice
+.include $ROOT/spice/rom_refline.spice
 
 .include $ROOT/benches/rowdec_measure.ctl
 .end

@@ -73,7 +73,8 @@ plots:
 	python3 doc/plots/plot_figures.py
 
 # the crossings again on the sign-off netlists (rom_sa and rom_timing extracted): the blocks that
-# are drawn are judged by the ladder bench and the SA offset bench (two mismatch samples)
+# are drawn are judged by the ladder bench and the SA offset bench (two mismatch samples), the
+# decode and the divider by the rowdec and vref benches
 CROSS_X_DIR := $(BUILD)/crossings_extracted
 CROSS_X_CFG := $(BUILD)/crossings_config/wander_rom_crossings.toml
 .PHONY: crossings-extracted
@@ -83,5 +84,5 @@ crossings-extracted: all
 	  for s in $(CROSSING_SETTINGS); do set -- $$(echo $$s | tr : ' '); \
 	    printf '\n[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\nres = "%s"\ncap = "%s"\n' $$@; \
 	  done; } > $(CROSS_X_CFG)
-	signoff sim $(CROSS_X_CFG) ladder sa_offset --samples 2 -j 8 --out $(CROSS_X_DIR) \
+	signoff sim $(CROSS_X_CFG) ladder sa_offset rowdec vref --samples 2 -j 8 --out $(CROSS_X_DIR) \
 	  --corner $$(echo $(foreach s,$(CROSSING_SETTINGS),$(call field,1,$s)) | tr ' ' ,)
