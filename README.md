@@ -43,41 +43,58 @@ The reference manual is doc/datasheet.md.
 
 ## Results
 
-Every figure comes from `signoff run` on signoff/wander_rom.toml, signoff/rom_sa.toml and
-signoff/rom_timing.toml at commit 1eaca00 (and again, identical, in `.ci/run` on a clean clone
-of ae4bfd1), with rom_sa and rom_timing drawn in Magic and their extracted netlists
-(capacitance only) in every bench; the other blocks are xschem leaf cells with estimated wire
-loads, and SPICE above them ("extracted" below means this core). Rows not met are listed, with
-their reasons, in `signoff/pending`.
+Every figure comes from `signoff run` on signoff/wander_rom.toml at commit e0aeb02 (signoff/rom_sa.toml
+and signoff/rom_timing.toml are unchanged since commit 1eaca00), with rom_sa and rom_timing drawn
+in Magic and their extracted netlists (capacitance only) in every bench; the other blocks are
+xschem leaf cells with estimated wire loads, and SPICE above them ("extracted" below means this
+core). Rows not met are listed, with their reasons, in `signoff/pending`.
 
 | row | limit | figure (bench, corner, source) | status |
 |---|---|---|---|
 | bit errors, search then 64 words at 100 MHz | 0 | 0 at tt, ss_cold, ff_hot, sf, fs and in 5 mismatch samples at tt (macro, extracted) | met |
-| search landing (trim_code = first pass + 1) | first pass on codes 2-5 | trim_code 3 at tt, ss_cold and sf, 4 at ff_hot and fs; 3 or 4 in the samples (macro, extracted) | met |
-| access time at typical | at most 2.5 ns | 2.26 ns, samples up to 2.48 ns (macro, tt, extracted) | met |
-| access time at 1.62 V, -40 C, ss | at most 5.0 ns (stretch 3.5) | 3.36 ns (macro, ss_cold, extracted) | met, stretch met |
-| energy per read at tt | at most 1.5 pJ | 5.18 pJ (macro, tt, extracted; 4.30 pJ on the schematic) | pending, out of reach |
-| worst signal at SAE | at least 50 mV | 76 mV at tt, 111 mV at ss_cold (macro, extracted) | met |
-| stored-0 swing at SAE | reported | 232 to 410 mV over the five corners (macro, extracted) | |
-| swing spread | at most 2.0 (stretch 1.5) | 410 / 232 mV = 1.77 (macro, ff_hot / tt, extracted) | met, stretch not met |
-| SA offset sigma, mean | at most 33 mV, within 148 mV | sigma 4.6-5.9 mV, mean -2.6 to -0.6 mV (sa_offset, 30 samples, 5 corners, extracted rom_sa) | met |
-| read margin | at least 50 mV | 47.1 mV: worst signal less abs(mean) and 4.5 sigma | pending |
-| model against the extracted macro | within 10 % at each corner | 2.7 % (sf) to 5.8 % (fs) (model bench: model against the macro's read at the model's code, extracted) | met |
-| logic bench around the model | 0 failures | 0 in 2,533 checks at the five corners' parameters and four made-up sets (logic, model) | met |
+| search landing (trim_code = first pass + 1) | reported | trim_code 4 at tt, ff_hot and fs, 3 at ss_cold and sf; 4 in every sample (macro, extracted) | |
+| access time at typical | at most 2.5 ns | 2.24 ns, samples up to 2.27 ns (macro, tt, extracted) | met |
+| access time at 1.62 V, -40 C, ss | at most 5.0 ns (stretch 3.5) | 2.95 ns (macro, ss_cold, extracted) | met, stretch met |
+| energy per read at tt | at most 1.5 pJ | 4.95 pJ (macro, tt, extracted) | pending |
+| worst signal at SAE | at least 50 mV | 101 mV at ss_cold, 176 mV at tt (macro, extracted) | met |
+| stored-0 swing at SAE | reported | 268 to 411 mV over the five corners (macro, extracted) | |
+| swing spread | at most 2.0 (stretch 1.5) | 410.5 / 268.0 mV = 1.53 (macro, ff_hot / ss_cold, extracted) | met, stretch not met |
+| SA offset sigma, mean | at most 33 mV, within 148 mV | sigma 3.8-4.4 mV, mean 0.3 to 1.1 mV (sa_offset, 30 samples, 5 corners, extracted rom_sa) | met |
+| read margin | at least 50 mV | 80.4 mV: worst signal less abs(mean) and 4.5 sigma | met |
+| model against the extracted macro | within 10 % at each corner | 0.03 % (tt) to 1.6 % (sf) (model bench: model against the macro's read at the model's code, extracted) | met |
+| logic bench around the model | 0 failures | 0 at the five corners' parameters and four made-up sets (logic, model) | met |
 | logic reset test | 0 unknown outputs | 0 (logic, Icarus) | met |
 | flow: routing and antenna violations | 0 | 0 (flow, rom_trim on sky130hd) | met |
 | flow: setup and hold slack, slow and fast, 5 % derate | at least 0 | 0.506 ns and 0.156 ns (flow) | met |
-| access stage: clock pin to START (project) | at most 400 ps at tt, 800 at ss_cold | 399 and 669 ps (model bench, model_path, extracted) | met |
-| access stage: START to the data wordline (project) | at most 550 ps at tt, 1000 at ss_cold | 604 and 906 ps (model bench, model_path, extracted) | tt pending |
-| access stage: SAE to DOUT (project) | at most 250 ps at tt, 500 at ss_cold | 609 and 869 ps (model bench, model_sa, extracted rom_sa) | pending |
-| SA offset budget (project) | sigma at most 5 mV, abs(mean) at most 2 mV | sigma 5.86 mV at ff_hot, 5.73 at fs; mean -2.30 at tt, -2.57 at ff_hot, -2.50 at fs | pending |
-| swing step over codes 2-5 (project) | 1.50 to 1.56 | 1.17 to 1.74 over the corners (ladder, extracted) | pending |
-| stored-0 slope (project) | at most 1.2 mV/ps | 0.67 mV/ps at ff_hot (ladder, extracted); 0.81 mV/ps from the model's block benches (model bench, ff_hot) | met |
-| replica window, codes 2-5 (project) | at least 150 ps | 351 ps at ff_hot (ladder, extracted) | met |
+| energy split, four SAs (project) | at most 0.65 pJ | 1.31 pJ (energy_split, tt, extracted) | pending |
+| energy split, rom_timing (project) | at most 0.60 pJ | 2.19 pJ (energy_split, tt, extracted) | pending |
+| energy split, latches and START (project) | at most 0.13 pJ | 0.28 pJ (energy_split, tt) | pending |
+| energy split, rom_predec (project) | at most 0.10 pJ | 0.23 pJ (energy_split, tt) | pending |
+| energy split, rom_rowdec and wordline (project) | at most 0.25 pJ | 0.34 pJ (energy_split, tt) | pending |
+| energy split, precharge and lines (project) | at most 0.21 pJ | 0.27 pJ (energy_split, tt) | pending |
+| energy split, column select and mux (project) | at most 0.05 pJ | 0.049 pJ (energy_split, tt) | met |
+| energy split, divider (project) | at most 0.03 pJ | 0.027 pJ (energy_split, tt) | met |
+| energy split: reads right, branches against the single-supply twin (project) | 0 bits, within 1 % | 0 bits, -1e-5 % (energy_split, tt, extracted) | met |
+| predecode lines: crossings and rises in a read (project) | at most 2 and 2 | 2 and 2 (energy_split, tt) | met |
+| access stage: clock pin to START (project) | at most 200 ps at tt, 400 at ss_cold | 179 and 279 ps (model bench, model_path, extracted) | met |
+| access stage: START to the data wordline (project) | at most 550 ps at tt, 1000 at ss_cold | 593 and 894 ps (model bench, model_path, extracted) | tt pending |
+| access stage: SAE to DOUT (project) | at most 250 ps at tt, 500 at ss_cold | 588 and 803 ps (model bench, model_sa, extracted rom_sa) | pending |
+| macro setup and hold at A, CEN_N, REF against the flow's constraints (project) | at least 0 ps of margin | 20 to 23 ps at the worst corner (pin_timing, tt, ss_cold, ff_hot, extracted) | met |
+| SA offset budget (project) | sigma at most 5 mV, abs(mean) at most 2 mV | sigma 4.38 mV at ff_hot, mean 1.10 mV at sf (sa_offset, extracted) | met |
+| swing step over codes 2-5 (project) | 1.50 to 1.56 | 1.16 to 1.55 over the corners (ladder, extracted) | min pending |
+| stored-0 slope (project) | at most 1.2 mV/ps | 0.63 mV/ps at ff_hot (ladder, extracted); 0.68 mV/ps from the model's block benches (model bench, ff_hot) | met |
+| replica window, codes 2-5 (project) | at least 150 ps | 345 ps at ff_hot (ladder, extracted) | met |
 | trip to wordline fall (project) | at most 200 ps at tt | 245 ps (ladder, tt, extracted) | pending |
-| residual of the window (project) | 0 to 0.12 | 0.007 (fs) to 0.054 (ss_cold) (ladder, extracted) | met |
-| SAE after the wordline is off (project) | 0 to 100 ps | 51 ps (ff_hot) to 170 ps (ss_cold) (ladder, extracted) | max pending |
-| lowest bitline and RBL (project) | at least -50 mV | +86 mV and +84 mV at sf (ladder, extracted) | met |
+| residual of the window (project) | 0 to 0.12 | 0.007 (fs) to 0.069 (sf) (ladder, extracted) | met |
+| SAE after the wordline is off (project) | 0 to 100 ps | 50 ps (ff_hot) to 172 ps (ss_cold) (ladder, extracted) | max pending |
+| lowest bitline and RBL (project) | at least -50 mV | +116 mV and +86 mV at sf (ladder, extracted) | met |
+| SL's swing against its bitline's, codes 1-4 (project) | at least 0.95 | 0.954 at sf (ladder, extracted) | met |
+| VDD less RL at SAE, over VDD (project) | at least 0.097 | 0.1006 at ss_cold (ladder, extracted) | met |
+| VREF against 0.9 VDD in a read (project) | at most 0.3 % | 0.23 % at sf (ladder, extracted) | met |
+| lines restored 4 ns after precharge starts (project) | within 2 mV | 1.8 mV at ss_cold (ladder, extracted) | met |
+| divider noise against 4kT Re(Z), VREF after power-up (project) | 0.9 to 1.1; within 0.3 % at the search's start | 1.000 to 1.001; 0.03 to 0.06 % (vref, 5 corners) | met |
+| wordline rise; row decoded before the delayed start (project) | at most 150 ps at tt; at least 0 | 140 ps; 175 ps at ff_hot (rowdec, extracted rom_timing) | met |
+| model lands where the macro's reference reads first pass (project) | 0 codes off | 0 at every corner (model bench, extracted) | met |
 | RL's input capacitance against SL's, rom_sa (project) | at most 1 % | 0.35 % at tt (sa_cin, tt, ss_cold, ff_hot, extracted) | met |
 | replica window at code 2, rom_timing alone (project) | at least 150 ps | 360 ps at ff_hot (timing_block, extracted) | met |
 | area of rom_sa, rom_timing | reported | 241.6 um2 and 4099.3 um2 (layout) | |
@@ -88,13 +105,16 @@ their reasons, in `signoff/pending`.
     make check    # the project's own tests, then `signoff run` on each configuration in signoff/
 
 The project's own tests (`make test`) cover the array generator (drain, gate and capacitor
-counts, bad code files), the macro and ladder benches' measurement blocks on stand-ins with
-known waveforms, the model bench's comparison, rom_trim's stub, reset and model benches in
-Icarus, and both d_cosim models in one ngspice run. Each ends with a line 'N passed, N failed'.
+counts, bad code files), the macro, ladder and rowdec benches' measurement blocks and the energy
+split's line count on stand-ins with known waveforms, the model bench's comparison and parameter
+file, the pin timing bench's search and its constraint generator, rom_trim's stub, reset and
+model benches in Icarus, and both d_cosim models in one ngspice run. Each ends with a line 'N passed, N failed'.
 Records made outside CI are `make crossings` and `make crossings-extracted` (doc/crossings.md),
-`make energy-split` and `make energy-split-extracted` (doc/notes/energy_split.md),
-`make macro-schematic`, `make model-cases` (the model parameters that the logic bench reads)
-and `make plots`. `make flow` runs rom_trim's flow alone.
+`make energy-split` (the split on the schematic; the extracted split is a sign-off bench, and
+`make energy-split-extracted` reruns it for the plots), `make macro-schematic`, `make model-cases`
+(the model parameters that the logic bench reads), `make macro-pins` (the macro's setup and hold
+at three corners, written into the flow's constraints, flow/macro_pins.sdc) and `make plots`.
+`make flow` runs rom_trim's flow alone.
 
 `make check` is the test command. `.ci/run` installs what is missing, runs it from a clean clone
 with an empty HOME and prints `signoff/pending`. On a clean clone of commit ae4bfd1 with an empty HOME the whole of `.ci/run` took 34 minutes on 8 cores (the aim is 30), of which `signoff run` of signoff/wander_rom.toml took 27 minutes of bench runs and 6.5 minutes of planted faults; a macro run takes about 14 minutes on one thread beside the others, and the model bench about 3 minutes a corner.
@@ -110,12 +130,12 @@ of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that faile
 |---|---|
 | xschem/ | leaf cells, xschem schematics with the reasons for their sizes beside the devices; rom_timing and rom_sa are single leaves |
 | layout/ | Magic Tcl scripts that draw rom_sa and rom_timing (`make layout` writes build/layout/CELL.gds) |
-| spice/ | blocks above the leaves, hand-written SPICE (`rom_regs.spice`: the macro's kit registers and latches); `rom_array.spice` is generated by `rom/gen_array.tcl` |
+| spice/ | blocks above the leaves, hand-written SPICE (`rom_regs.spice`: the macro's kit latches and START gate); `rom_array.spice` is generated by `rom/gen_array.tcl` |
 | rom/ | `gen_array.tcl`: code file to array netlist and expected data |
 | rtl/ | `rom_trim.sv`, the start-up search; `rom_model.sv`, the macro's real-number model |
 | tb/ | Icarus benches of rom_trim and the model, the d_cosim wrappers, the bench driver |
-| benches/ | ngspice benches (macro, ladder, sa_offset, rowdec, energy_split, the model's block benches), the model and logic command benches, post scripts, the plain-run driver |
-| flow/ | rom_trim through OpenROAD-flow-scripts: the script, its design configuration and SDC |
+| benches/ | ngspice benches (macro, ladder, sa_offset, rowdec, vref, energy_split, the model's block benches), the model, pin timing and logic command benches, post scripts, the plain-run driver |
+| flow/ | rom_trim through OpenROAD-flow-scripts: the script, its design configuration and SDC; `macro_pins.sdc` is generated by `macro_pins.tcl` |
 | signoff/ | the sign-off configurations (the macro; rom_sa and rom_timing drawn), the locked limits, the pending list |
 | tests/ | the project's own tests; tests/cases (test inputs), tests/faults (planted faults) |
 | doc/ | datasheet, design review table, crossings, notes on design failures, plots |

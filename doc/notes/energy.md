@@ -23,22 +23,23 @@ do not count as attempts at this row.
 ## Attempt 1: the blocks that are not drawn, aimed at the table
 
 The latches, the decode, the column select, the precharge and the divider were rebuilt against
-their budgets; rom_sa and rom_timing were left as drawn. Energy split at tt, rom_sa and rom_timing
-extracted, the other blocks on their schematics, in pJ a read:
+their budgets; rom_sa and rom_timing were left as drawn. Energy split at tt in the sign-off run of
+signoff/wander_rom.toml, rom_sa and rom_timing extracted, the other blocks on their schematics, in
+pJ a read:
 
 | part | drawn core (9104e8a) | attempt 1 | budget | what changed |
 |---|---|---|---|---|
-| four SAs and output latches | 1.305 | 1.312 | 0.65 | nothing (drawn) |
-| rom_timing with the trim decode | 2.247 | 2.178 | 0.60 | nothing (drawn); PRE_N, DONE and WDC carry smaller gates |
+| four SAs and output latches | 1.305 | 1.310 | 0.65 | nothing (drawn) |
+| rom_timing with the trim decode | 2.247 | 2.187 | 0.60 | nothing (drawn); PRE_N, DONE and WDC carry smaller gates |
 | latches and START | 0.546 | 0.284 | 0.13 | dlxtn latches open while CLK is low for A, CEN_N and REF, START from one and2b_2, TRIM not latched |
-| rom_predec | 0.515 | 0.220 | 0.10 | each pa and pb line swings once a read (doc/notes/predec_lines_in_precharge.md) |
-| rom_rowdec and wordline | 0.322 | 0.339 | 0.25 | driver 11.5/4.5 um for a 150 ps rise behind the real delayed start (doc/notes/decode_energy.md) |
-| precharge and lines | 0.235 | 0.268 | 0.21 | a 0.6 um device on every line, PRE and the kick-cancel dummies (doc/notes/line_energy.md) |
+| rom_predec | 0.515 | 0.228 | 0.10 | each pa and pb line swings once a read (doc/notes/predec_lines_in_precharge.md, pin_setup_slow_pb.md) |
+| rom_rowdec and wordline | 0.322 | 0.340 | 0.25 | driver 11.5/4.5 um for a 150 ps rise behind the real delayed start (doc/notes/decode_energy.md) |
+| precharge and lines | 0.235 | 0.270 | 0.21 | a 0.6 um device on every line, PRE and the kick-cancel dummies (doc/notes/line_energy.md) |
 | column select and mux | 0.169 | 0.049 | 0.05 | MUX_N switches only when the column changes |
 | divider | 0.134 | 0.027 | 0.03 | 1.47 uA through ten res_high_po units |
-| total | 5.473 | 4.677 | 2.02 | |
+| total | 5.473 | 4.695 | 2.02 | |
 
-The split's branches add up to the single-supply twin within 1e-5 %, and every measured read is
+The split's branches add up to the single-supply twin within 2e-5 %, and every measured read is
 right. The column select and the divider meet their budgets. The others stay above them:
 
 - Latches and START: the eight kit latches' clock inverters switch every cycle, and in the split
@@ -51,6 +52,6 @@ right. The column select and the divider meet their budgets. The others stay abo
 - Precharge: the charge that each stored-0 cell pulls in its window is 0.235 pJ of it at code 3,
   whatever the precharge devices are.
 
-The macro bench at tt, which reads the 64 words in order at the search's code (4), takes 4.93 pJ
-a read (macro, tt, extracted). rom_sa and rom_timing, 3.49 pJ of the split against 1.25 pJ of
+The macro bench at tt, which reads the 64 words in order at the search's code (4), takes 4.95 pJ
+a read (macro, tt, extracted). rom_sa and rom_timing, 3.50 pJ of the split against 1.25 pJ of
 budget, are the next attempts.
