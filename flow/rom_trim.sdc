@@ -17,8 +17,8 @@ set_load 0.010 [all_outputs]
 # The macro's CLK is the clk net at this block's port, so its pins count from the port's edge.
 # dout: the macro's slowest access (ss_cold, 1.62 V, -40 C) and fastest (ff_hot, 1.98 V, 125 C),
 # from benches/macro.sp on the extracted rom_sa and rom_timing in the sign-off run
-set_input_delay -clock clk -max 3.355 [get_ports {dout[*]}]
-set_input_delay -clock clk -min 2.022 [get_ports {dout[*]}]
+set_input_delay -clock clk -max 2.945 [get_ports {dout[*]}]
+set_input_delay -clock clk -min 1.857 [get_ports {dout[*]}]
 
 # A, CEN_N, REF and TRIM: the macro's setup and hold at its pins, from the pin timing bench
 source [file join [file dirname $::env(ROM_TRIM_SDC)] macro_pins.sdc]

@@ -58,19 +58,29 @@ model-cases: all
 	done
 
 # plot records: the macro bench on the schematic at every corner, and the energy split at tt on
-# the sign-off netlists (rom_sa and rom_timing extracted)
+# the sign-off netlists (rom_sa and rom_timing extracted); rows that miss do not stop them, a run
+# that wrote no figures does
 SCHEMATIC_DIR := $(BUILD)/macro_schematic
 ENERGY_X_DIR  := $(BUILD)/energy_extracted
 .PHONY: macro-schematic energy-split-extracted plots
 macro-schematic: all
-	signoff sim signoff/wander_rom.toml macro --schematic --samples 0 --corner tt,ss_cold,ff_hot,sf,fs \
+	rm -rf $(SCHEMATIC_DIR)
+	-signoff sim signoff/wander_rom.toml macro --schematic --samples 0 --corner tt,ss_cold,ff_hot,sf,fs \
 	  -j 3 --out $(SCHEMATIC_DIR)
+	@for c in tt ss_cold ff_hot sf fs; do \
+	  grep -q '^bit_errors = ' $(SCHEMATIC_DIR)/spec/macro/$$c/post.log || \
+	    { echo "macro-schematic: no figures at $$c"; exit 1; }; \
+	done
 
 energy-split-extracted: all
-	signoff sim signoff/wander_rom.toml energy_split --corner tt --out $(ENERGY_X_DIR)
+	rm -rf $(ENERGY_X_DIR)
+	-signoff sim signoff/wander_rom.toml energy_split --corner tt --out $(ENERGY_X_DIR)
+	@grep -qx 'bit_errors = 0' $(ENERGY_X_DIR)/spec/energy_split/tt/run.log || \
+	  { echo "energy-split-extracted: no run, or a measured read was wrong"; exit 1; }
 
+# PLOT_RUN: a folder of signoff sim runs (BENCH/CORNER) to plot in place of the sign-off run's
 plots:
-	python3 doc/plots/plot_figures.py
+	python3 doc/plots/plot_figures.py $(PLOT_RUN)
 
 # the crossings again on the sign-off netlists (rom_sa and rom_timing extracted): the blocks that
 # are drawn are judged by the ladder bench and the SA offset bench (two mismatch samples), the

@@ -8,7 +8,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[2]
-RUN = ROOT / "build/signoff/wander_rom/spec"
+# the sign-off run's bench folders, or those of `signoff sim` runs named on the command line
+RUN = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else ROOT / "build/signoff/wander_rom/spec"
 SCHEMATIC = ROOT / "build/macro_schematic/spec"
 ENERGY = ROOT / "build/energy_extracted/spec/energy_split/tt/run.log"
 OUT = ROOT / "doc/plots"
@@ -108,19 +109,23 @@ def main():
     ax.legend(fontsize=7)
     save(fig, "sa_offset_hist.png")
 
-    # energy split at tt
-    parts = [("timing", ["timing", "trimdec"]), ("predecode", ["predec"]), ("rows", ["rowdec"]),
-             ("four SAs", ["sa0", "sa1", "sa2", "sa3"]), ("flops, latches", ["regs"]),
-             ("precharge", ["precharge"]), ("column select, mux", ["columns"]),
-             ("divider, ref lines", ["vref", "refline"])]
-    names = [p for p, _ in parts]
-    values = [sum(energy[f"e_{k}_pj"] for k in keys) for _, keys in parts]
+    # energy split at tt, with the plan's budget of each part
+    parts = [("timing", ["timing", "trimdec"], 0.60), ("predecode", ["predec"], 0.10),
+             ("rows", ["rowdec"], 0.25), ("four SAs", ["sa0", "sa1", "sa2", "sa3"], 0.65),
+             ("latches, START", ["regs"], 0.13), ("precharge", ["precharge"], 0.21),
+             ("column select, mux", ["columns"], 0.05), ("divider, ref lines", ["vref", "refline"], 0.03)]
+    names = [p for p, _, _ in parts]
+    values = [sum(energy[f"e_{k}_pj"] for k in keys) for _, keys, _ in parts]
+    budgets = [b for _, _, b in parts]
     fig, ax = plt.subplots(figsize=(5.5, 3.2))
-    ax.barh(names[::-1], values[::-1], color="tab:blue")
+    ax.barh(names[::-1], values[::-1], color="tab:blue", label="split")
+    ax.scatter(budgets[::-1], range(len(budgets)), marker="|", s=200, color="tab:red", zorder=3,
+               label="budget")
     for i, v in enumerate(values[::-1]):
         ax.text(v, i, f" {v:.2f}", va="center", fontsize=7)
     ax.set_xlim(0, max(values) * 1.2)
     ax.set_xlabel("energy per read (pJ)")
+    ax.legend(fontsize=7, loc="lower right")
     ax.set_title(f"energy_split bench, tt, extracted: {energy['e_sum_pj']:.2f} pJ a read", fontsize=9)
     save(fig, "energy_split.png")
 

@@ -88,30 +88,42 @@ Access is taken from the clock's 50 % point at the macro pin to the last togglin
 
 | figure | tt | ss_cold | ff_hot | sf | fs | run |
 |---|---|---|---|---|---|---|
-| access, search then 64 words (ns) | 2.26 | 3.36 | 2.02 | 2.90 | 2.38 | macro, extracted |
-| trim code chosen by the search | 3 | 3 | 4 | 3 | 4 | macro, extracted |
-| access, search then 64 words (ns) | 2.06 | 2.98 | 1.70 | 2.54 | 2.01 | macro, schematic |
+| access, search then 64 words (ns) | 2.24 | 2.95 | 1.86 | 2.52 | 2.19 | macro, extracted |
+| trim code chosen by the search | 4 | 3 | 4 | 3 | 4 | macro, extracted |
+| access, search then 64 words (ns) | 1.83 | 2.58 | 1.53 | 2.18 | 1.82 | macro, schematic |
 | trim code chosen by the search | 5 | 5 | 5 | 5 | 5 | macro, schematic |
-| access, words 2 and 3 at the model's code (ns) | 2.49 | 3.64 | 2.03 | 2.91 | 2.74 | model bench, macro read, extracted |
-| the same read in the model (ns) | 2.37 | 3.50 | 1.93 | 2.83 | 2.58 | model bench, model |
-| model's code | 4 | 4 | 4 | 3 | 5 | model bench, model |
-| replica window, shortest over codes 2-5 (ps) | 399 | 517 | 351 | 432 | 424 | ladder, extracted |
-| trip to data wordline fall, longest (ps) | 245 | 383 | 178 | 330 | 217 | ladder, extracted |
+| access, words 2 and 3 at the model's code (ns) | 2.25 | 3.22 | 1.86 | 2.55 | 2.20 | model bench, macro read, extracted |
+| the same read in the model (ns) | 2.25 | 3.19 | 1.86 | 2.50 | 2.19 | model bench, model |
+| model's code | 4 | 4 | 4 | 3 | 4 | model bench, model |
+| clock pin to START (ps) | 179 | 279 | 142 | 231 | 164 | model bench, model_path, extracted |
+| replica window, shortest over codes 2-5 (ps) | 391 | 509 | 345 | 420 | 419 | ladder, extracted |
+| trip to data wordline fall, longest over codes 2-5 (ps) | 245 | 380 | 175 | 329 | 209 | ladder, extracted |
 
-The macro's inputs are launched by rom_trim on the falling edge, so they have half a period of
-setup and hold at the macro's flops and latches. The flow times that interface with these
-figures at the macro's pins:
+The search lands on code 4 at tt and 3 at ss_cold in the macro bench; the model bench's eight
+reference reads at code 2 fail at ss_cold, where code 2's swing sits within 2 mV of VDD less RL
+at SAE (ladder, extracted), so the model and those reads land on 4 (doc/notes/model_landing.md).
 
-| pin | setup (ns) | hold (ns) | source |
+The macro's inputs are launched by rom_trim on the falling edge, so they have about half a
+period of setup at the macro's latches. The pin timing bench (`benches/pin_timing.tcl`) finds
+the macro's own setup and hold by a search over short transistor runs of the extracted macro:
+setup is the latest input edge before the clock pin's rise that still reads right, and hold the
+earliest change after it that does not disturb the read (negative: the input may change before
+the edge). `make macro-pins` writes the worst of tt, ss_cold and ff_hot plus 20 ps, rounded up to
+10 ps, into `flow/macro_pins.sdc`, which the flow's SDC sources, and rows pin_setup_a to
+pin_setup_trim hold each bench figure within it.
+
+| pin | setup (ps) tt / ss_cold / ff_hot | hold (ps) tt / ss_cold / ff_hot | flow's constraint (setup, hold) |
 |---|---|---|---|
-| A[5:0] | 0.7 | 0.1 | sky130_fd_sc_hd__dfxtp_1, slow and fast Liberty |
-| CEN_N | 1.0 | 0.1 | inv_1 and xor2_1 to a dfxtp_4, slow and fast Liberty |
-| REF, TRIM[2:0] | 0.7 | 0.8 | dlxtn_1 taken as a flop for setup; hold to PRE_N's rise, up to 0.8 ns after CLK |
-| DOUT[3:0] | valid 3.355 ns after CLK at most | held 2.022 ns after CLK at least | access at ss_cold and ff_hot (macro, extracted) |
+| A[5:0] | 130 / 248 / 99 | -57 / -113 / -40 | 0.27 ns, -0.02 ns |
+| CEN_N | 148 / 257 / 105 | -58 / -117 / -41 | 0.28 ns, -0.02 ns |
+| REF | 134 / 380 / 99 | -58 / -117 / -41 | 0.40 ns, -0.02 ns |
+| TRIM[2:0] | 270 / 464 / 213 (through the trim decoder) | steady while CLK is high | 0.49 ns; launched on the falling edge |
+| DOUT[3:0] | valid 2.945 ns after CLK at most | held until about 1.857 ns after CLK, the fastest access (a falling bit leads it by up to 27 ps, model_sa, ff_hot) | access at ss_cold and ff_hot (macro, extracted) |
 
-The setup and hold of A, CEN_N, REF and TRIM are the kit Liberty's figures for the cells behind
-the pins; no bench sweeps them on the macro itself (signoff/pending, macro_pin_timing). DOUT
-changes only in an enabled read, an access time after the rising edge, and holds otherwise.
+An input that meets its setup only just can delay the read: CEN_N falling close to the edge
+delays START and so DOUT. The DOUT figures assume inputs well ahead of their setup, as rom_trim
+gives them. DOUT changes only in an enabled read, an access time after the rising edge, and
+holds otherwise.
 
 ## Trim interface
 
@@ -160,23 +172,24 @@ loses on the wordline's edges and what SL and RL see as the SAs fire.
 | v_ref_drop (mV) | model_column: VDD less VREF | 180 | 162 | 198 | 162 | 198 |
 | i_cell (uA) | model_column: cell, wordline at VDD, line 150 mV down | 36.4 | 30.2 | 39.6 | 39.1 | 31.4 |
 | i_leak (pA) | model_column: cell, gate at VSS, line at VDD | 1.9 | 1.6 | 28.9 | 1.6 | 14.3 |
-| c_line (fF) | model_column: SL and bitline through the mux, 10 MHz | 53.4 | 58.8 | 49.1 | 53.0 | 54.3 |
-| c_rbl (fF) | model_replica: charge of a 40 mV step | 48.2 | 45.4 | 52.5 | 45.4 | 53.2 |
-| v_trip (mV) | model_replica: RBL's drop at the trip, code 3 | 1103 | 1205 | 1001 | 1210 | 974 |
-| i_rep(3) (uA) | model_replica: RBL held, mean over four levels | 145 | 118 | 158 | 154 | 125 |
-| t_clk_start (ps) | model_path: CLK to START | 399 | 669 | 299 | 591 | 333 |
-| t_start_rl (ps) | model_path: START to the first line's 90 % | 486 | 724 | 384 | 672 | 435 |
-| t_start_wl (ps) | model_path: START to the data wordline | 604 | 906 | 470 | 814 | 543 |
-| t_wl_edge (ps) | model_path: probe cell on the wordline | 136 | 179 | 110 | 157 | 188 |
-| t_trip_fall (ps) | model_path: trip to the wordline's fall | 230 | 357 | 172 | 311 | 206 |
-| t_trip_sae (ps) | model_path: trip to SAE | 357 | 547 | 272 | 489 | 311 |
-| t_sa_rise, t_sa_fall (ps) | model_sa: SAE to DOUT, 100 mV | 609, 568 | 869, 795 | 499, 471 | 724, 652 | 587, 561 |
-| sa_offset (mV) | sa_offset, no mismatch | -0.33 | 0.00 | -0.61 | 0.68 | -0.55 |
-| access error (%) | model bench | 4.8 | 3.9 | 5.2 | 2.7 | 5.8 |
+| c_line (fF) | model_column: SL and bitline through the mux, 10 MHz | 62.9 | 68.4 | 58.6 | 62.8 | 63.6 |
+| c_rbl (fF) | model_replica: charge of a 40 mV step | 48.2 | 45.5 | 52.5 | 45.4 | 53.2 |
+| v_trip (mV) | model_replica: RBL's drop at the trip, code 3 | 1105 | 1197 | 1005 | 1208 | 975 |
+| i_rep(3) (uA) | model_replica and model_path: free discharge, window shifted to the path bench's | 130 | 96 | 148 | 126 | 115 |
+| t_clk_start (ps) | model_path: CLK to START | 179 | 279 | 142 | 231 | 164 |
+| t_start_rl (ps) | model_path: START to the first line's 90 % | 491 | 726 | 396 | 673 | 436 |
+| t_start_wl (ps) | model_path: START to the data wordline | 593 | 894 | 464 | 804 | 529 |
+| t_wl_edge (ps) | model_path: a stored 0's signal at SAE on the macro's column | 126 | 167 | 106 | 157 | 120 |
+| t_trip_fall (ps) | model_path: trip to the wordline's fall | 231 | 346 | 172 | 310 | 198 |
+| t_trip_sae (ps) | model_path: trip to SAE | 357 | 542 | 272 | 491 | 308 |
+| t_sa_rise, t_sa_fall (ps) | model_sa: SAE to DOUT, 100 mV | 588, 546 | 803, 729 | 488, 461 | 675, 590 | 573, 550 |
+| sa_offset (mV) | sa_offset, no mismatch | -0.12 | 0.01 | 0.40 | 0.48 | 0.38 |
+| access error (%) | model bench | 0.03 | 1.05 | 0.11 | 1.60 | 0.25 |
+| landing against the macro's reference reads (codes) | model bench | 0 | 0 | 0 | 0 | 0 |
 
 The parameter files of each corner are kept in tests/cases/model (`make model-cases`), where the
-logic bench reads them. The model's search lands one code above the macro's at tt, ss_cold and fs
-(signoff/pending, model_landing).
+logic bench reads them. Figures from the model bench at commit 508ffd0 (`make model-cases`,
+extracted); the sign-off run at commit e0aeb02 gave the same access errors.
 
 ## Logic and flow
 
@@ -202,56 +215,81 @@ fails as installed, so it is not run.
 
 ## Figures
 
-Every row of the specification and of the project, with its figure, source and run. The runs
-are `signoff run` of signoff/wander_rom.toml, signoff/rom_sa.toml and signoff/rom_timing.toml at
-commit 1eaca00, repeated with the same figures by `.ci/run` on a clean clone of ae4bfd1;
-"extracted" means rom_sa and rom_timing extracted in the macro.
+Every row of the specification and of the project, with its figure, source and run. The run is
+`signoff run` of signoff/wander_rom.toml at commit e0aeb02 (signoff/rom_sa.toml and
+signoff/rom_timing.toml are unchanged since commit 1eaca00); "extracted" means rom_sa and
+rom_timing extracted in the macro.
 
 | row | limit | figure (bench, corner, source) | status |
 |---|---|---|---|
-| bit errors, search then 64 words at 100 MHz | 0 | 0 at every corner and in 5 mismatch samples at tt (macro, extracted) | met |
-| access at typical | at most 2.5 ns | 2.26 ns, samples up to 2.48 ns (macro, tt, extracted) | met |
-| access at 1.62 V, -40 C, ss | at most 5.0 ns (stretch 3.5) | 3.36 ns (macro, ss_cold, extracted) | met, stretch met |
-| energy per read at tt | at most 1.5 pJ | 5.18 pJ (macro, tt, extracted) | pending, out of reach (doc/notes/energy.md) |
-| worst signal at SAE | at least 50 mV | 76 mV at tt (macro, extracted) | met |
-| stored-0 swing at SAE | reported | 232 to 410 mV (macro, extracted) | |
-| swing spread | at most 2.0 (stretch 1.5) | 1.77 (macro, ff_hot over tt, extracted) | met, stretch not met |
-| SA offset sigma, mean | at most 33 mV, within 148 mV | 4.6-5.9 mV, -2.6 to -0.6 mV (sa_offset, 30 samples a corner, extracted) | met |
-| read margin | at least 50 mV | 47.1 mV (goal over the rows above) | pending |
-| model agreement | within 10 % at each corner | 2.7 to 5.8 % (model bench, model against extracted) | met |
-| logic bench around the model | 0 failures | 0 (logic, model) | met |
-| reset test | 0 unknown outputs | 0 (logic, Icarus) | met |
-| flow violations | 0 | 0 (flow) | met |
-| flow setup and hold slack | at least 0 | 0.506 and 0.156 ns (flow) | met |
-| area of rom_sa, rom_timing | reported | 241.6 and 4099.3 um2 (layout) | |
-| access stage: clock pin to START (project) | at most 400 ps at tt, 800 at ss_cold | 399 and 669 ps (model bench, model_path, extracted) | met |
-| access stage: START to the data wordline (project) | at most 550 ps at tt, 1000 at ss_cold | 604 and 906 ps (model bench, model_path, extracted) | tt pending |
-| access stage: SAE to DOUT (project) | at most 250 ps at tt, 500 at ss_cold | 609 and 869 ps (model bench, model_sa, extracted rom_sa) | pending |
-| line slope, cell current over line capacitance (project) | at most 1.2 mV/ps at ff_hot | 0.81 mV/ps (model bench, ff_hot, extracted) | met |
-| SA offset budget (project) | sigma at most 5 mV, abs(mean) at most 2 mV | sigma 5.86 mV at ff_hot, 5.73 at fs; mean -2.30 at tt, -2.57 at ff_hot, -2.50 at fs (sa_offset, extracted) | pending |
-| swing step over codes 2-5 (project) | 1.50 to 1.56 | 1.17 to 1.74 over the corners (ladder, extracted) | pending |
-| stored-0 slope over the window (project) | at most 1.2 mV/ps | 0.67 mV/ps at ff_hot (ladder, extracted) | met |
-| replica window, codes 2-5 (project) | at least 150 ps | 351 ps at ff_hot (ladder, extracted) | met |
+| bit errors, search then 64 words at 100 MHz | 0 | 0 at tt, ss_cold, ff_hot, sf, fs and in 5 mismatch samples at tt (macro, extracted) | met |
+| search landing (trim_code = first pass + 1) | reported | trim_code 4 at tt, ff_hot and fs, 3 at ss_cold and sf; 4 in every sample (macro, extracted) | |
+| access time at typical | at most 2.5 ns | 2.24 ns, samples up to 2.27 ns (macro, tt, extracted) | met |
+| access time at 1.62 V, -40 C, ss | at most 5.0 ns (stretch 3.5) | 2.95 ns (macro, ss_cold, extracted) | met, stretch met |
+| energy per read at tt | at most 1.5 pJ | 4.95 pJ (macro, tt, extracted) | pending |
+| worst signal at SAE | at least 50 mV | 101 mV at ss_cold, 176 mV at tt (macro, extracted) | met |
+| stored-0 swing at SAE | reported | 268 to 411 mV over the five corners (macro, extracted) | |
+| swing spread | at most 2.0 (stretch 1.5) | 410.5 / 268.0 mV = 1.53 (macro, ff_hot / ss_cold, extracted) | met, stretch not met |
+| SA offset sigma, mean | at most 33 mV, within 148 mV | sigma 3.8-4.4 mV, mean 0.3 to 1.1 mV (sa_offset, 30 samples, 5 corners, extracted rom_sa) | met |
+| read margin | at least 50 mV | 80.4 mV: worst signal less abs(mean) and 4.5 sigma | met |
+| model against the extracted macro | within 10 % at each corner | 0.03 % (tt) to 1.6 % (sf) (model bench: model against the macro's read at the model's code, extracted) | met |
+| logic bench around the model | 0 failures | 0 at the five corners' parameters and four made-up sets (logic, model) | met |
+| logic reset test | 0 unknown outputs | 0 (logic, Icarus) | met |
+| flow: routing and antenna violations | 0 | 0 (flow, rom_trim on sky130hd) | met |
+| flow: setup and hold slack, slow and fast, 5 % derate | at least 0 | 0.506 ns and 0.156 ns (flow) | met |
+| energy split, four SAs (project) | at most 0.65 pJ | 1.31 pJ (energy_split, tt, extracted) | pending |
+| energy split, rom_timing (project) | at most 0.60 pJ | 2.19 pJ (energy_split, tt, extracted) | pending |
+| energy split, latches and START (project) | at most 0.13 pJ | 0.28 pJ (energy_split, tt) | pending |
+| energy split, rom_predec (project) | at most 0.10 pJ | 0.23 pJ (energy_split, tt) | pending |
+| energy split, rom_rowdec and wordline (project) | at most 0.25 pJ | 0.34 pJ (energy_split, tt) | pending |
+| energy split, precharge and lines (project) | at most 0.21 pJ | 0.27 pJ (energy_split, tt) | pending |
+| energy split, column select and mux (project) | at most 0.05 pJ | 0.049 pJ (energy_split, tt) | met |
+| energy split, divider (project) | at most 0.03 pJ | 0.027 pJ (energy_split, tt) | met |
+| energy split: reads right, branches against the single-supply twin (project) | 0 bits, within 1 % | 0 bits, -1e-5 % (energy_split, tt, extracted) | met |
+| predecode lines: crossings and rises in a read (project) | at most 2 and 2 | 2 and 2 (energy_split, tt) | met |
+| access stage: clock pin to START (project) | at most 200 ps at tt, 400 at ss_cold | 179 and 279 ps (model bench, model_path, extracted) | met |
+| access stage: START to the data wordline (project) | at most 550 ps at tt, 1000 at ss_cold | 593 and 894 ps (model bench, model_path, extracted) | tt pending |
+| access stage: SAE to DOUT (project) | at most 250 ps at tt, 500 at ss_cold | 588 and 803 ps (model bench, model_sa, extracted rom_sa) | pending |
+| macro setup and hold at A, CEN_N, REF against the flow's constraints (project) | at least 0 ps of margin | 20 to 23 ps at the worst corner (pin_timing, tt, ss_cold, ff_hot, extracted) | met |
+| SA offset budget (project) | sigma at most 5 mV, abs(mean) at most 2 mV | sigma 4.38 mV at ff_hot, mean 1.10 mV at sf (sa_offset, extracted) | met |
+| swing step over codes 2-5 (project) | 1.50 to 1.56 | 1.16 to 1.55 over the corners (ladder, extracted) | min pending |
+| stored-0 slope (project) | at most 1.2 mV/ps | 0.63 mV/ps at ff_hot (ladder, extracted); 0.68 mV/ps from the model's block benches (model bench, ff_hot) | met |
+| replica window, codes 2-5 (project) | at least 150 ps | 345 ps at ff_hot (ladder, extracted) | met |
 | trip to wordline fall (project) | at most 200 ps at tt | 245 ps (ladder, tt, extracted) | pending |
-| residual of the window (project) | 0 to 0.12 | 0.007 (fs) to 0.054 (ss_cold) (ladder, extracted) | met |
-| SAE after the wordline is off (project) | 0 to 100 ps | 51 ps (ff_hot) to 170 ps (ss_cold) (ladder, extracted) | max pending |
-| lowest bitline and RBL (project) | at least -50 mV | +86 mV and +84 mV at sf (ladder, extracted) | met |
-| RL's input capacitance against SL's, rom_sa alone (project) | at most 1 % | 0.35 % (sa_cin, extracted) | met |
+| residual of the window (project) | 0 to 0.12 | 0.007 (fs) to 0.069 (sf) (ladder, extracted) | met |
+| SAE after the wordline is off (project) | 0 to 100 ps | 50 ps (ff_hot) to 172 ps (ss_cold) (ladder, extracted) | max pending |
+| lowest bitline and RBL (project) | at least -50 mV | +116 mV and +86 mV at sf (ladder, extracted) | met |
+| SL's swing against its bitline's, codes 1-4 (project) | at least 0.95 | 0.954 at sf (ladder, extracted) | met |
+| VDD less RL at SAE, over VDD (project) | at least 0.097 | 0.1006 at ss_cold (ladder, extracted) | met |
+| VREF against 0.9 VDD in a read (project) | at most 0.3 % | 0.23 % at sf (ladder, extracted) | met |
+| lines restored 4 ns after precharge starts (project) | within 2 mV | 1.8 mV at ss_cold (ladder, extracted) | met |
+| divider noise against 4kT Re(Z), VREF after power-up (project) | 0.9 to 1.1; within 0.3 % at the search's start | 1.000 to 1.001; 0.03 to 0.06 % (vref, 5 corners) | met |
+| wordline rise; row decoded before the delayed start (project) | at most 150 ps at tt; at least 0 | 140 ps; 175 ps at ff_hot (rowdec, extracted rom_timing) | met |
+| model lands where the macro's reference reads first pass (project) | 0 codes off | 0 at every corner (model bench, extracted) | met |
+| RL's input capacitance against SL's, rom_sa (project) | at most 1 % | 0.35 % at tt (sa_cin, tt, ss_cold, ff_hot, extracted) | met |
 | replica window at code 2, rom_timing alone (project) | at least 150 ps | 360 ps at ff_hot (timing_block, extracted) | met |
+| area of rom_sa, rom_timing | reported | 241.6 um2 and 4099.3 um2 (layout) | |
 
 Energy is per read of the 64-word train at 100 MHz (two disabled cycles included), from the
-macro's own supply, divider current included. Its split by supply branch is plotted below.
+macro's own supply, divider current included. Its split by supply branch is a bench of the
+sign-off and is plotted below; the parts' budgets are the plan's (doc/notes/energy.md).
 
-Four planted faults are caught by `signoff run`: the RBL restore device gated by PRE_N (row
-ladder_rbl_lowest), a bitline capacitor dropped by the array generator (rows ladder_bl_lowest
-and, in the model bench, model_line_slope), a missing via under SAE in rom_sa's layout (LVS),
-and a check flag in rom_trim that is never cleared between codes (logic_bench).
+Five planted faults are run by `signoff run`: the RBL restore device gated by PRE_N (caught by
+row ladder_rbl_lowest), a bitline capacitor dropped by the array generator (caught by
+ladder_bl_lowest; its entry against the model's line slope is no longer caught, because the line
+without its capacitor now stays within the slope budget, and is listed in signoff/pending), the
+START gate at the kit's smallest drive (caught by access_clk_start_tt in the model bench), a
+missing via under SAE in rom_sa's layout (LVS), and a check flag in rom_trim that is never
+cleared between codes (logic_bench).
 
 ## Plots
 
 The plots are generated by `doc/plots/plot_figures.py` (`make plots`) from the sign-off run in
-build/signoff/wander_rom, the schematic macro runs (`make macro-schematic`) and the energy split
-on the sign-off netlists (`make energy-split-extracted`).
+build/signoff/wander_rom, or from `signoff sim` runs of the same benches named on its command
+line, the schematic macro runs (`make macro-schematic`) and the energy split on the sign-off
+netlists (`make energy-split-extracted`). The plots below come from `signoff sim` runs of the
+ladder, macro, model and sa_offset benches at commit 4a43ca8, whose circuits and benches are
+those of the sign-off run at commit e0aeb02.
 
 ![stored-0 swing against trim code](plots/ladder_swing.png)
 
@@ -277,8 +315,8 @@ extracted rom_sa).
 
 Energy per read at tt by supply branch (energy_split, tt, extracted): the macro's blocks on
 supplies of their own beside a single-supply macro, reads of reference word 0 and data word 21.
-The branches add up to the single-supply macro's 5.47 pJ; the macro bench's 5.18 pJ is the mean
-over its 64-word train with two disabled cycles.
+The branches add up to the single-supply macro's 4.69 pJ; the macro bench's 4.95 pJ is the mean
+over its 64-word train at code 4 with two disabled cycles.
 
 ## Layout
 
