@@ -90,14 +90,7 @@ proc run {name swings {sae 1} args} {
     puts $f ".ends tim\nxrom standin"
     puts $f ".include $ctl\n.end"
     close $f
-    catch {exec sh -c "cd '$dir' && ngspice -b t.sp > run.log 2>&1"} rc
-    set figs {}
-    set f [open [file join $dir run.log]]
-    foreach line [split [read $f] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> k v]} { dict set figs $k $v }
-    }
-    close $f
-    return $figs
+    return [run_deck $dir]
 }
 
 # known waveforms

@@ -49,14 +49,7 @@ proc run {name extra {quiet {}}} {
     }
     puts $f ".control\ntran 10p 170n 0 50p\n$section.endc\n.end"
     close $f
-    catch {exec sh -c "cd '$dir' && ngspice -b t.sp > run.log 2>&1"}
-    set figs {}
-    set f [open [file join $dir run.log]]
-    foreach line [split [read $f] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> k v]} { dict set figs $k $v }
-    }
-    close $f
-    return $figs
+    return [run_deck $dir]
 }
 
 proc fig {figs k} { expr {[dict exists $figs $k] ? [dict get $figs $k] : -1} }

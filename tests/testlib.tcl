@@ -22,6 +22,18 @@ proc scratch {tag} {
     return $d
 }
 
+# runs dir/t.sp in ngspice and returns the "name = value" lines of its log as a dict
+proc run_deck {dir} {
+    catch {exec sh -c "cd '$dir' && ngspice -b t.sp > run.log 2>&1"}
+    set figs {}
+    set f [open [file join $dir run.log]]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> k v]} { dict set figs $k $v }
+    }
+    close $f
+    return $figs
+}
+
 # prints 'N passed, N failed' and exits non-zero on any failure
 proc finish {} {
     global passed failed
