@@ -117,7 +117,12 @@ at three corners, written into the flow's constraints, flow/macro_pins.sdc) and 
 `make flow` runs rom_trim's flow alone.
 
 `make check` is the test command. `.ci/run` installs what is missing, runs it from a clean clone
-with an empty HOME and prints `signoff/pending`. On a clean clone of commit ae4bfd1 with an empty HOME the whole of `.ci/run` took 34 minutes on 8 cores (the aim is 30), of which `signoff run` of signoff/wander_rom.toml took 27 minutes of bench runs and 6.5 minutes of planted faults; a macro run takes about 14 minutes on one thread beside the others, and the model bench about 3 minutes a corner.
+with an empty HOME and prints `signoff/pending`. On a clean clone of commit 2eaff00 with an empty
+HOME the whole of `.ci/run` took 29 minutes 45 seconds on 8 cores (the aim is 30), of which
+`signoff run` of signoff/wander_rom.toml took 22 minutes of bench runs and 6.7 minutes of
+planted faults. A macro run takes 8.5 to 10.3 minutes on one thread beside the others, the pin
+timing bench 4.5 to 5.7 minutes a corner and the model bench about 3 minutes a corner. Every
+figure of that run equals the sign-off run at commit e0aeb02 quoted above.
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row
 of the specification, whose locked limits are `signoff/wander_rom.limits.toml`. Only a last line
