@@ -1,27 +1,6 @@
 #!/usr/bin/env tclsh
 proc fail {msg} { puts stderr "macro_post: $msg"; exit 1 }
-
-# expected data, one "WORD BITS" line a word
-proc read_expected {path} {
-    if {[catch {open $path r} f]} { fail "cannot read expected data $path" }
-    set n 0
-    set words {}
-    while {[gets $f line] >= 0} {
-        incr n
-        set line [string trim [lindex [split $line #] 0]]
-        if {$line eq ""} continue
-        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 0]] \
-                || ![regexp {^[01]{4}$} [lindex $line 1]]} {
-            fail "$path line $n: expected 'WORD BITS', got '$line'"
-        }
-        dict set words [lindex $line 0] [lindex $line 1]
-    }
-    close $f
-    for {set w 0} {$w < 64} {incr w} {
-        if {![dict exists $words $w]} { fail "$path: word $w missing" }
-    }
-    return $words
-}
+source [file join [file dirname [info script]] rom_words.tcl]
 
 # cycle samples, one row a cycle under a line of column names
 proc read_cycles {path} {
@@ -62,13 +41,6 @@ proc read_trim_fail {path} {
     close $f
     if {$tf eq ""} { fail "$path: no 'trim_fail = N' line" }
     return $tf
-}
-
-# reference row: cell (b, s) stores (b + s) mod 2
-proc ref_word {s} {
-    set bits ""
-    foreach b {3 2 1 0} { append bits [expr {($b + $s) % 2}] }
-    return $bits
 }
 
 # A wrong DOUT bit, DOUT moving or SAE firing in a disabled cycle, a missing or early SAE and
@@ -144,7 +116,8 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "macro_post.tcl"} {
     if {$cyc eq ""} { set cyc [file join $dir cycles.txt] }
     if {$exp eq ""} { set exp build/rom/expected.txt }
     if {$log eq ""} { set log [file join $dir run.log] }
-    set res [analyse [read_cycles $cyc] [read_expected $exp] [read_trim_fail $log]]
+    if {[catch {read_expected $exp} words]} { fail $words }
+    set res [analyse [read_cycles $cyc] $words [read_trim_fail $log]]
     foreach k {bit_errors access_ns energy_pj swing0_min_mv swing0_max_mv signal_mv} {
         if {![dict exists $res $k]} {
             puts stderr "macro_post: no $k: no read gave it (see bit_errors)"

@@ -3,35 +3,12 @@ proc pins_error {message} { error "pin_timing: $message" }
 # a plain decimal number (Tcl's own test would also take nan and inf)
 proc is_number {v} { regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v }
 
-# the ROM's words
-# expected data, one "WORD BITS" line a word, bits 3..0
-proc read_words {path} {
-    if {[catch {open $path r} f]} { pins_error "cannot read expected data $path" }
-    set words {}
-    set n 0
-    while {[gets $f line] >= 0} {
-        incr n
-        set line [string trim [lindex [split $line #] 0]]
-        if {$line eq ""} continue
-        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 0]]
-                || ![regexp {^[01]{4}$} [lindex $line 1]]} {
-            close $f
-            pins_error "$path line $n: expected 'WORD BITS', got '$line'"
-        }
-        dict set words [lindex $line 0] [lindex $line 1]
-    }
-    close $f
-    for {set w 0} {$w < 64} {incr w} {
-        if {![dict exists $words $w]} { pins_error "$path: word $w missing" }
-    }
-    return $words
-}
+source [file join [file dirname [info script]] rom_words.tcl]
 
-# reference row: cell (b, s) stores (b + s) mod 2
-proc ref_word {s} {
-    set bits ""
-    foreach b {3 2 1 0} { append bits [expr {($b + $s) % 2}] }
-    return $bits
+# the ROM's words
+proc read_words {path} {
+    if {[catch {read_expected $path} words]} { pins_error $words }
+    return $words
 }
 
 proc data_at {words a ref} {
