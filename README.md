@@ -60,7 +60,7 @@ core). Rows not met are listed, with their reasons, in `signoff/pending`.
 | stored-0 swing at SAE | reported | 268 to 411 mV over the five corners (macro, extracted) | |
 | swing spread | at most 2.0 (stretch 1.5) | 410.5 / 268.0 mV = 1.53 (macro, ff_hot / ss_cold, extracted) | met, stretch not met |
 | SA offset sigma, mean | at most 33 mV, within 148 mV | sigma 3.8-4.4 mV, mean 0.3 to 1.1 mV (sa_offset, 30 samples, 5 corners, extracted rom_sa) | met |
-| read margin | at least 50 mV | 80.4 mV: worst signal less abs(mean) and 4.5 sigma | met |
+| read margin | at least 50 mV | 80.4 mV: worst signal less abs(mean) and 4.5 sigma (search at the same corner) | met |
 | model against the extracted macro | within 10 % at each corner | 0.03 % (tt) to 1.6 % (sf) (model bench: model against the macro's read at the model's code, extracted) | met |
 | logic bench around the model | 0 failures | 0 at the five corners' parameters and four made-up sets (logic, model) | met |
 | logic reset test | 0 unknown outputs | 0 (logic, Icarus) | met |

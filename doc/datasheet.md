@@ -127,12 +127,20 @@ holds otherwise.
 
 ## Trim interface
 
-TRIM = c selects a set of replica lines; the code's replica strength falls from c = 0 (about 13
-cells) to c = 7 (two cells, each under an always-on cell), with steps of about 1.5 (table in
-`spice/rom_trimdec.spice`). After reset rom_trim waits 32 cycles for VREF, then reads the four
-reference words twice at each code from 0 up, each read checked at the next rising edge. The
-first code whose eight reads are right, plus one, is kept, and ready rises 42 + 9c cycles after
-reset for a first pass at code c. A pass only at code 7, or none, gives code 7 and trim_fail.
+TRIM = c selects a set of replica lines (table in `spice/rom_trimdec.spice`); the code's replica
+strength falls from c = 0 (about 13 cells) to c = 6 (one cell), with the swing steps over codes
+2-5 given under Figures, while c = 7 (two cells, each under an always-on cell) draws about one
+cell's current and is about as strong as code 6, so a first pass at code 6 lands on code 7 with
+almost no guard and without trim_fail. After reset rom_trim waits 32 cycles for VREF, then reads
+the four reference words twice at each code from 0 up, each read checked at the next rising
+edge. The first code whose eight reads are right, plus one, is kept, and ready rises 42 + 9c
+cycles after reset for a first pass at code c. A pass only at code 7, or none, gives code 7 and
+trim_fail. The code fits the supply and temperature of its search, and every margin, signal and
+swing figure here comes from a search at the read's own corner; the macro bench searches at each
+corner and holds no code across the ranges. A code found at 1.62 V and -40 C and kept while the
+part reaches 1.98 V and 125 C still reads right, but its read margin falls below the
+specification's 50 mV: VDD less RL is a tenth of the supply, while a kept code's swing does not
+grow with it. Reset rom_trim to search again once supply or temperature have moved.
 While searching the user inputs are ignored. With trim_force = 1 the macro takes trim_in from
 the next read after ready; trim_code keeps the search's result.
 
@@ -231,7 +239,7 @@ rom_timing extracted in the macro.
 | stored-0 swing at SAE | reported | 268 to 411 mV over the five corners (macro, extracted) | |
 | swing spread | at most 2.0 (stretch 1.5) | 410.5 / 268.0 mV = 1.53 (macro, ff_hot / ss_cold, extracted) | met, stretch not met |
 | SA offset sigma, mean | at most 33 mV, within 148 mV | sigma 3.8-4.4 mV, mean 0.3 to 1.1 mV (sa_offset, 30 samples, 5 corners, extracted rom_sa) | met |
-| read margin | at least 50 mV | 80.4 mV: worst signal less abs(mean) and 4.5 sigma | met |
+| read margin | at least 50 mV | 80.4 mV: worst signal less abs(mean) and 4.5 sigma (search at the same corner) | met |
 | model against the extracted macro | within 10 % at each corner | 0.03 % (tt) to 1.6 % (sf) (model bench: model against the macro's read at the model's code, extracted) | met |
 | logic bench around the model | 0 failures | 0 at the five corners' parameters and four made-up sets (logic, model) | met |
 | logic reset test | 0 unknown outputs | 0 (logic, Icarus) | met |
