@@ -117,11 +117,11 @@ at three corners, written into the flow's constraints, flow/macro_pins.sdc) and 
 `make flow` runs rom_trim's flow alone.
 
 `make check` is the test command. `.ci/run` installs what is missing, runs it from a clean clone
-with an empty HOME and prints `signoff/pending`. On a clean clone of commit 2eaff00 with an empty
-HOME the whole of `.ci/run` took 29 minutes 45 seconds on 8 cores (the aim is 30), of which
-`signoff run` of signoff/wander_rom.toml took 22 minutes of bench runs and 6.7 minutes of
-planted faults. A macro run takes 8.5 to 10.3 minutes on one thread beside the others, the pin
-timing bench 4.5 to 5.7 minutes a corner and the model bench about 3 minutes a corner. Every
+with an empty HOME and prints `signoff/pending`. On a clean clone of commit f439523 with an empty
+HOME the whole of `.ci/run` took 33 minutes 24 seconds on 8 cores (the aim is 30), of which
+`signoff run` of signoff/wander_rom.toml took 24.8 minutes of bench runs and 7.7 minutes of
+planted faults. A macro run took 10.2 to 11.0 minutes on one thread beside the others, the pin
+timing bench 5.4 to 6.6 minutes a corner and the model bench 3.0 to 3.5 minutes a corner. Every
 figure of that run equals the sign-off run at commit e0aeb02 quoted above.
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row
