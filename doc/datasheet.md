@@ -128,18 +128,19 @@ holds otherwise.
 ## Trim interface
 
 TRIM = c selects a set of replica lines (table in `spice/rom_trimdec.spice`); the code's replica
-strength falls from c = 0 (about 13 cells) to c = 6 (one cell), with the swing steps over codes
-2-5 given under Figures, while c = 7 (two cells, each under an always-on cell) is about as strong
-as code 6, so a first pass at code 6 lands on code 7 with almost no guard and without trim_fail.
-After reset rom_trim waits 32 cycles for VREF, then reads the four reference words twice at each
-code from 0 up, each read checked at the next rising edge. The first code whose eight reads are
-right, plus one, is kept, and ready rises 42 + 9c cycles after reset for a first pass at code c.
-A pass only at code 7, or none, gives code 7 and trim_fail. The code fits the supply and temperature of its search, and every margin, signal and
-swing figure here comes from a search at the read's own corner; the macro bench searches at each
-corner and holds no code across the ranges. A code found at 1.62 V and -40 C and kept while the
-part reaches 1.98 V and 125 C still reads right, but its read margin falls below the
-specification's 50 mV: VDD less RL is a tenth of the supply, while a kept code's swing does not
-grow with it. Reset rom_trim to search again once supply or temperature have moved.
+strength falls from c = 0 (about 13 cells) to c = 6 (one cell), with the swing steps over codes 2-5
+given under Figures, while c = 7 (two cells, each under an always-on cell) is about as strong as
+code 6, so a first pass at code 6 lands on code 7 with almost no guard and without trim_fail. After
+reset rom_trim waits 32 cycles for VREF, then reads the four reference words twice at each code
+from 0 up, each read checked at the next rising edge. The first code whose eight reads are right,
+plus one, is kept, and ready rises 42 + 9c cycles after reset for a first pass at code c. A pass
+only at code 7, or none, gives code 7 and trim_fail. The code fits the supply and temperature of
+its search, and every margin, signal and swing figure here comes from a search at the read's own
+corner; the macro bench searches at each corner and holds no code across the ranges. A code found
+at 1.62 V and -40 C and kept while the part reaches 1.98 V and 125 C still reads right, but its
+read margin falls below the specification's 50 mV: VDD less RL is a tenth of the supply, while a
+kept code's swing does not grow with it. Reset rom_trim to search again once supply or temperature
+have moved.
 While searching the user inputs are ignored. With trim_force = 1 the macro takes trim_in from
 the next read after ready; trim_code keeps the search's result.
 
