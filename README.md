@@ -117,12 +117,15 @@ at three corners, written into the flow's constraints, flow/macro_pins.sdc) and 
 `make flow` runs rom_trim's flow alone.
 
 `make check` is the test command. `.ci/run` installs what is missing, runs it from a clean clone
-with an empty HOME and prints `signoff/pending`. On a clean clone of commit f439523 with an empty
-HOME the whole of `.ci/run` took 33 minutes 24 seconds on 8 cores (the aim is 30), of which
-`signoff run` of signoff/wander_rom.toml took 24.8 minutes of bench runs and 7.7 minutes of
-planted faults. A macro run took 10.2 to 11.0 minutes on one thread beside the others, the pin
-timing bench 5.4 to 6.6 minutes a corner and the model bench 3.0 to 3.5 minutes a corner. Every
-figure of that run equals the sign-off run at commit e0aeb02 quoted above.
+with an empty HOME and prints `signoff/pending`. On a clean clone of commit 4598fe1 with an empty
+HOME the whole of `.ci/run` took 44 minutes 14 seconds on 8 cores (the aim is 30), of which
+`signoff run` of signoff/wander_rom.toml took 32.7 minutes of bench runs and 10.4 minutes of
+planted faults. A macro run took 14.0 to 15.5 minutes on one thread beside the others, the pin
+timing bench 6.8 to 8.9 minutes a corner and the model bench 3.8 to 4.2 minutes a corner. The same
+benches at commit f439523, which differs from 4598fe1 in documents alone, took 33 minutes 24
+seconds in all on 8 cores, with macro runs of 10.2 to 11.0 minutes. The 4598fe1 run's energy,
+access times, read margin, swing spread and SA offset sigmas equal those of the sign-off run at
+commit e0aeb02 quoted above.
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row
 of the specification, whose locked limits are `signoff/wander_rom.limits.toml`. Only a last line
